@@ -1,0 +1,5 @@
+// fill_1 filler
+
+module fill_1 (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule

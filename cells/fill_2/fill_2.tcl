@@ -1,0 +1,3 @@
+# fill_2 layout
+
+draw::begin fill_2 2 fill

@@ -1,0 +1,5 @@
+// fill_2 filler
+
+module fill_2 (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule

@@ -1,0 +1,9 @@
+// inv_1 inverter
+
+module inv_1 (A, Y, VPWR, VGND, VPB, VNB);
+  input A;
+  output Y;
+  inout VPWR, VGND, VPB, VNB;
+
+  assign Y = ~A;
+endmodule

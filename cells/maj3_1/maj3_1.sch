@@ -1,0 +1,148 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {maj3_1 majority of three} -240 -500 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -160 -420 0 0 {name=p0 lab=A}
+C {devices/ipin.sym} -160 -380 0 0 {name=p1 lab=B}
+C {devices/ipin.sym} -160 -340 0 0 {name=p2 lab=C}
+C {devices/opin.sym} -160 -300 0 0 {name=p3 lab=X}
+C {devices/iopin.sym} -160 -260 0 0 {name=p4 lab=VPWR}
+C {devices/iopin.sym} -160 -220 0 0 {name=p5 lab=VGND}
+C {devices/iopin.sym} -160 -180 0 0 {name=p6 lab=VPB}
+C {devices/iopin.sym} -160 -140 0 0 {name=p7 lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -380 0 0 {name=MP0
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -380 0 0 {name=l0 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 120 -410 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 120 -350 0 1 {name=l2 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 120 -380 0 1 {name=l3 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -380 0 0 {name=MP1
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 -380 0 0 {name=l4 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 340 -410 0 1 {name=l5 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 340 -350 0 1 {name=l6 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 340 -380 0 1 {name=l7 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -380 0 0 {name=MP2
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -380 0 0 {name=l8 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 560 -410 0 1 {name=l9 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 560 -350 0 1 {name=l10 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 560 -380 0 1 {name=l11 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -380 0 0 {name=MP3
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -380 0 0 {name=l12 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 780 -410 0 1 {name=l13 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 780 -350 0 1 {name=l14 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 780 -380 0 1 {name=l15 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -380 0 0 {name=MP4
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 -380 0 0 {name=l16 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1000 -410 0 1 {name=l17 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1000 -350 0 1 {name=l18 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1000 -380 0 1 {name=l19 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -380 0 0 {name=MP5
+L=0.15
+W=1.0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -380 0 0 {name=l20 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1220 -410 0 1 {name=l21 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l22 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1220 -380 0 1 {name=l23 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=MN0
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -180 0 0 {name=l24 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 120 -210 0 1 {name=l25 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l26 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 120 -180 0 1 {name=l27 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -180 0 0 {name=MN1
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 -180 0 0 {name=l28 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 340 -210 0 1 {name=l29 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 340 -150 0 1 {name=l30 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 340 -180 0 1 {name=l31 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -180 0 0 {name=MN2
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -180 0 0 {name=l32 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 560 -210 0 1 {name=l33 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 560 -150 0 1 {name=l34 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 560 -180 0 1 {name=l35 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -180 0 0 {name=MN3
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -180 0 0 {name=l36 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 780 -210 0 1 {name=l37 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 780 -150 0 1 {name=l38 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 780 -180 0 1 {name=l39 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -180 0 0 {name=MN4
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 -180 0 0 {name=l40 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1000 -210 0 1 {name=l41 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1000 -150 0 1 {name=l42 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1000 -180 0 1 {name=l43 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -180 0 0 {name=MN5
+L=0.15
+W=0.65
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -180 0 0 {name=l44 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1220 -210 0 1 {name=l45 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l46 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l47 sig_type=std_logic lab=VNB}

@@ -1,0 +1,177 @@
+Design review
+=============
+
+The plan of the library and of Tilqa was given, with the requirements only, to reviewers who had
+no part in it. They worked concrete cases through it and reported the faults they could show.
+A second reading of the plan added five cases, and the first sign-off runs of the drawn cells
+added three more. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A row whose test belongs to a part not built yet names that
+part, and the part stays on the pending list until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pin-access probe drops an mcon on a 0.29 by 0.23 um met1 landing (0.0667 um\ :sup:`2`).
+       That breaks met1.6 (0.083 um\ :sup:`2`) at every crossing, so a clean pin scores zero and
+       the planted flaw is caught for the wrong reason. A 0.29 um square pad also comes 0.125 um
+       from the rail at tracks 1 and 10, under met1.2.
+     - high
+     - The access shape is an mcon with a 0.37 by 0.23 um met1 pad along the track
+       (0.0851 um\ :sup:`2`).
+     - ``tests/template.test`` (pad area at met1.6 and one step past it). The pins check and its
+       hand count of inv_1's crossings come with Tilqa's own checks.
+   * - 2
+     - A planted off-grid shape of 0.0025 um cannot be drawn: Magic's ``gridlimit 5`` snaps it,
+       so the OFFGRID rules stay clean and the fault is never caught, or a spacing rule catches
+       it instead.
+     - high
+     - The fault's build step moves one vertex of the built GDS by 0.001 um with KLayout's
+       Python module.
+     - The off-grid fault, with Tilqa's own checks: its test confirms the moved vertex and that
+       an OFFGRID rule fires. ``tests/draw.test`` shows a layout script cannot place a shape off
+       the grid.
+   * - 3
+     - ``tap_1`` cannot keep the logic cells' edge profile, because its taps need the opposite
+       implant in each band, and OpenROAD places a tap against a logic cell across a shared rail.
+     - high
+     - The template has a second edge profile for tap cells, and the checks pick the profile by
+       cell class.
+     - ``signoff`` abutment (tap_1 beside every cell in both flips and across shared rails), in
+       CI. The wells and edges checks on tap_1 come with Tilqa's own checks.
+   * - 4
+     - A wells check that only asks the shapes at a side edge to cover the template's y range
+       still passes an n-well pulled 0.005 um back, so its planted flaw is never caught.
+     - medium
+     - The wells check compares the exact x and y extents at each side edge with the class
+       profile.
+     - The overhang fault (0.185 um), with Tilqa's own checks.
+   * - 5
+     - A 0.36 um standard-cell nfet extracts as ``special_nfet_01v8`` and fails LVS against
+       ``nfet_01v8``.
+     - medium
+     - The minimum device width is 0.42 um, and keepers are weakened by length.
+     - ``signoff`` lvs on celem2k_1 in CI; tgff_1, tiff_1 and ddmr_1 with release 2.
+   * - 6
+     - One ngspice process per measurement loads the models some 700 times for the delay
+       tables alone, and CI overruns 60 minutes on 2 cores.
+     - high
+     - One ngspice process per cell, corner and arc family, looping inside ``.control``.
+       Budgets are kept in CPU-minutes.
+     - ``doc/budget.md``, measured at every issue that adds work. The characteriser comes with
+       release 1 characterisation.
+   * - 7
+     - The critical-charge study needs about 4,200 transients, some 7.6 CPU-hours, with no
+       budget line.
+     - high
+     - One ngspice process per cell, node and corner, and a 20 CPU-minute budget. A larger cost
+       changes the method, not the list of points.
+     - ``doc/budget.md``, with the critical-charge study (release 3).
+   * - 8
+     - A linear charge bracket of 0 to 100 fC in 10 steps ends 0.098 fC wide, about 6 % of the
+       C-element's expected Qcrit, so a correct search fails its own 2 % confirmation. A node that
+       flips at the smallest charge returns a number.
+     - medium
+     - Bisection on log Q from 0.1 to 1000 fC in 12 steps, with Q = 0 and both bracket ends run
+       first, and bounds reported instead of numbers.
+     - Unit tests of the search, with the critical-charge study (release 3).
+   * - 9
+     - dly4_1 cannot reach the delay of ``sky130_fd_sc_hd__dlygate4sd3_1`` in 6 sites, so
+       ddmr_1's budget was short too.
+     - high
+     - dly4_1 is budgeted at 8 sites with long inner stages, ddmr_1 at 32.
+     - The dly4_1 bench and datasheet, with release 2.
+   * - 10
+     - With 15 row cells, every ordered pair in every flip is 900 junctions, over the 500 that an
+       ordinary ``signoff run`` lays.
+     - low
+     - The Tilqa report states the junctions laid against the full count, and the cells are
+       split over configurations that name each other when one run cannot cover them.
+     - The Tilqa report, from release 2 on.
+   * - 11
+     - OpenROAD's ``tapcell -distance`` staggers taps between rows, so passing the template's
+       pitch straight through can place taps twice as far apart in a row.
+     - low
+     - The block script converts the pitch by the command's documented meaning, and the routed
+       block is judged by ``signoff``'s routed check with Magic's latch-up rules.
+     - ``signoff`` routed, with the release-1 block.
+   * - 12
+     - A locked pending row was thought to be lost for good once dropped.
+     - none
+     - No change, because ``signoff lock`` accepts any project row that a locked row covers.
+     - None needed.
+   * - 13
+     - Two tap cells meet diagonally across a shared rail in ``signoff``'s abutment array. With
+       the tap patches reaching the rail centre line (psdm from 0 to 1.53 um, nsdm from 2.29 to
+       4.08 um), the two psdm patches, and the logic cells' nsdm bands beside them, touch corner
+       to corner, which breaks nsdm.1, nsdm.2, psdm.1 and psdm.2.
+     - high
+     - The tap profile keeps a 0.38 um nsdm strip along the VGND rail and a 0.38 um psdm strip
+       along the VPWR rail, so the bands of every class run on unbroken along both rails. The
+       tap's psdm patch now spans 0.38 to 1.53 um and its nsdm patch 2.29 to 3.70 um.
+     - ``signoff`` abutment in CI, and ``tests/template.test`` for the profile's numbers.
+   * - 14
+     - Magic grows NPC 0.1 um around a poly contact. A contact 0.1 um inside a side edge meets
+       its neighbour's copy with 0.2 um of NPC spacing, under npc.2 (0.27 um), although the poly
+       itself keeps its own keep-out.
+     - medium
+     - The template has an NPC keep-out of 0.135 um, so a poly contact stays 0.235 um from a
+       side edge.
+     - ``signoff`` abutment in CI. The edges check on NPC comes with Tilqa's own checks.
+   * - 15
+     - In celem2k_1, a two-pfet stack of 1.0 um against a 0.42 by 0.6 um keeper nfet switches
+       at tt 25 °C and ss 100 °C, but Y never falls at tt 0 °C, at -40 °C, at ss 25 °C or at
+       the sf corner.
+     - high
+     - KEEPER_FIX
+     - KEEPER_TEST
+   * - 16
+     - ddmr_1 duplicates only the master latches. While the clock is low the single slave latch
+       alone holds Q, so one upset in it changes Q until the next rising edge, which the
+       C-element upstream cannot correct.
+     - high
+     - The slave latch is duplicated as well, and the two slave outputs meet in a C-element with
+       keeper that drives Q. The C-element after the masters stays for input glitches, and the
+       site budget is set again when ddmr_1 is drawn.
+     - The upset run on each slave node in both clock phases, with ddmr_1 (release 2) and the
+       critical-charge study (release 3). Pending row ``brief:cell:ddmr_1``.
+   * - 17
+     - The pins check calls a crossing free when its access pad adds no DRC error. A pad that
+       lands inside a wide met1 strap of another net merges with it without any error, so a
+       crossing that would short the pin is counted.
+     - medium
+     - A crossing is also rejected when its pad touches or overlaps met1 that is not on the
+       pin's own net, and a test case with a foreign met1 strap over a pin is added.
+     - The pins check and that case, with Tilqa's own checks. Pending row ``brief:check:pins``.
+   * - 18
+     - The critical-charge searches run over node, value, clock phase and time constant but not
+       over the inputs. celem2k_1 stores only while A and B differ, so a search with A = B = 1
+       finds the node immune, and the weakest storage node is reported as not upset.
+     - high
+     - Each search also names its input state. A C-element node is written, then its inputs are
+       made to differ, both differing states are searched, and the lower charge is reported.
+       The same holds for the C-element nodes in ddmr_1.
+     - The critical-charge study (release 3). Pending row ``brief:qcrit:study``.
+   * - 19
+     - Setup and hold are one number per edge, with no slew. A data edge of 1 ns slew reaches a
+       flop's input stage about 0.17 ns after its 50 % point, so a path reported with 0.1 ns of
+       slack fails in silicon.
+     - medium
+     - Setup and hold are characterised as tables over data slew and clock slew, over the same
+       range as the delay tables.
+     - ``signoff`` arcs on tgff_1, tiff_1 and ddmr_1 (release 2). Pending row
+       ``brief:liberty:release2``.
+   * - 20
+     - The committed Verilog with its ``specify`` delays is not compared with the rebuilt one,
+       so a layout change can ship new Liberty beside Verilog that still carries the old delays.
+     - medium
+     - A ``[[rebuilt]]`` entry compares every committed ``verilog/CELL.v`` with
+       ``build/verilog/CELL.v``.
+     - ``signoff`` rebuilt, from release 1 characterisation on. Pending row
+       ``brief:liberty:release1``.

@@ -1,0 +1,229 @@
+# Cell drawing procedures
+
+namespace eval draw {
+    variable cell ""
+    variable sites 0
+    variable class ""
+    variable script ""
+    variable pins {}
+    variable hints
+    array set hints {}
+    variable scale 200
+    variable layers
+    array set layers {
+        ndiff ndiffusion  pdiff pdiffusion  poly polysilicon
+        ndc ndcontact  pdc pdcontact  pc pcontact
+        psd psubstratepdiff  nsd nsubstratendiff
+        psc psubstratepcontact  nsc nsubstratencontact
+        li1 locali  mcon viali  met1 metal1
+        nwell nwell  pwell pwell
+    }
+}
+
+# Report an error against the layout script
+proc draw::fail {message} {
+    variable script
+    error "draw: [file tail $script]: $message"
+}
+
+# Read a template value for the layout script
+proc draw::value {key} {
+    if {[catch {template::get $key} result]} {
+        fail $result
+    }
+    return $result
+}
+
+# Convert um to Magic internal units
+proc draw::units {um} {
+    variable scale
+    set steps [expr {$um * $scale}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        fail "coordinate $um um is off the 0.005 um grid"
+    }
+    return $whole
+}
+
+proc draw::set_box {x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail "empty box $x1 $y1 $x2 $y2"
+    }
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+}
+
+# Paint one rectangle on a named layer
+proc draw::rect {layer x1 y1 x2 y2} {
+    variable layers
+    if {![info exists layers($layer)]} {
+        fail "unknown layer '$layer' (known: [lsort [array names layers]])"
+    }
+    set_box $x1 $y1 $x2 $y2
+    paint $layers($layer)
+}
+
+# Start a cell on the template
+proc draw::begin {name site_count class_name} {
+    variable cell $name
+    variable sites $site_count
+    variable class $class_name
+    variable script [info script]
+    variable pins {}
+    variable hints
+    array unset hints
+    if {$script eq ""} {
+        set script $name.tcl
+    }
+    if {$class_name ni {logic tap fill}} {
+        fail "unknown cell class '$class_name'"
+    }
+
+    drc off
+    snap internal
+    load $name -silent
+    select top cell
+    erase *
+
+    set width [expr {$site_count * [value site.width]}]
+    set height [value site.height]
+    variable cell_width $width
+
+    # Rails, wells and bands from the edge profile
+    set profile_class [expr {$class_name eq "tap" ? "tap" : "logic"}]
+    foreach shape [template::profile $profile_class] {
+        lassign $shape layer y1 y2 overhang
+        set x1 [expr {-$overhang}]
+        set x2 [expr {$width + $overhang}]
+        switch -- $layer {
+            met1 - li1 - nwell { rect $layer $x1 $y1 $x2 $y2 }
+            nsdm - psdm { hint [string toupper $layer] $x1 $y1 $x2 $y2 }
+            marker { hint STDCELL $x1 $y1 $x2 $y2 }
+        }
+    }
+
+    # Rail contacts on every vertical track
+    set half [expr {0.17 / 2.0}]
+    foreach x [template::tracks_x $site_count] {
+        foreach y [list 0 $height] {
+            rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+
+    # P-well under the n side, for the VNB label
+    rect pwell 0 0 $width [value nwell.y1]
+
+    property FIXED_BBOX "0 0 [units $width] [units $height]"
+    property LEFsite [value site.name]
+    property LEFsymmetry "X Y"
+    switch -- $class_name {
+        logic { property LEFclass "CORE" }
+        tap { property LEFclass "CORE WELLTAP" }
+        fill { property LEFclass "CORE SPACER" }
+    }
+}
+
+# Add a mask hint rectangle
+proc draw::hint {name x1 y1 x2 y2} {
+    variable hints
+    lappend hints($name) [units $x1] [units $y1] [units $x2] [units $y2]
+    property MASKHINTS_$name $hints($name)
+}
+
+# Column of diffusion or tap contacts centred on x, with li1 over them
+proc draw::contacts {kind x y1 y2} {
+    if {$kind ni {ndc pdc psc nsc}} {
+        fail "unknown contact kind '$kind'"
+    }
+    set size 0.17
+    set space 0.17
+    set span [expr {$y2 - $y1}]
+    set count [expr {int(floor(($span + $space) / ($size + $space) + 1e-9))}]
+    if {$count < 1} {
+        fail "no room for a contact between y $y1 and $y2"
+    }
+    set used [expr {$count * $size + ($count - 1) * $space}]
+    set start [snap_down [expr {$y1 + ($span - $used) / 2.0}]]
+    set x1 [expr {$x - $size / 2.0}]
+    set x2 [expr {$x + $size / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set bottom [expr {$start + $k * ($size + $space)}]
+        rect $kind $x1 $bottom $x2 [expr {$bottom + $size}]
+    }
+    rect li1 $x1 [expr {$start - 0.08}] $x2 [expr {$start + $used + 0.08}]
+    return $count
+}
+
+proc draw::snap_down {um} {
+    set grid 0.005
+    return [format %.4f [expr {floor($um / $grid + 1e-6) * $grid}]]
+}
+
+# Poly contact centred on x y, with its poly and li1 pads
+proc draw::polycontact {x y} {
+    set half 0.085
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect poly [expr {$x - $half - 0.05}] [expr {$y - $half - 0.08}] [expr {$x + $half + 0.05}] [expr {$y + $half + 0.08}]
+    rect li1 [expr {$x - $half}] [expr {$y - $half - 0.08}] [expr {$x + $half}] [expr {$y + $half + 0.08}]
+}
+
+# Label a signal pin on li1
+proc draw::pin {name direction x1 y1 x2 y2} {
+    variable pins
+    if {$direction ni {input output inout}} {
+        fail "pin $name: unknown direction '$direction'"
+    }
+    rect li1 $x1 $y1 $x2 $y2
+    set_box $x1 $y1 $x2 $y2
+    label $name c locali
+    lappend pins [list $name $direction signal]
+}
+
+# Label the supply and well ports, order the ports and write the views
+proc draw::end {{outdir build}} {
+    variable cell
+    variable class
+    variable pins
+    variable cell_width
+    set height [value site.height]
+    set half_rail [expr {[value rail.met1_width] / 2.0}]
+
+    set ports $pins
+    set_box 0 [expr {$height - $half_rail}] $cell_width [expr {$height + $half_rail}]
+    label VPWR c metal1
+    lappend ports {VPWR inout power}
+    set_box 0 [expr {-$half_rail}] $cell_width $half_rail
+    label VGND c metal1
+    lappend ports {VGND inout ground}
+    if {$class ne "tap"} {
+        set_box 0 [value nwell.y1] $cell_width $height
+        label VPB c nwell
+        lappend ports {VPB inout power}
+        set_box 0 0 $cell_width [value nwell.y1]
+        label VNB c pwell
+        lappend ports {VNB inout ground}
+    }
+
+    set index 0
+    foreach port $ports {
+        lassign $port name direction use
+        incr index
+        findlabel $name
+        port make $index
+        port $name class $direction
+        port $name use $use
+    }
+
+    select top cell
+    foreach folder {mag gds lef} {
+        file mkdir [file join $outdir $folder]
+    }
+    gds write [file join $outdir gds $cell.gds]
+    lef write [file join $outdir lef $cell.lef]
+
+    # Save from inside the folder, because a path given to save renames the cell
+    set here [pwd]
+    cd [file join $outdir mag]
+    save $cell
+    cd $here
+    puts "draw: wrote $cell ([llength $ports] ports)"
+}

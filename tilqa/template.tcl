@@ -1,0 +1,227 @@
+# Tilqa 12-track template
+
+namespace eval template {
+    variable value
+    array set value {}
+    variable why
+    array set why {}
+}
+
+source [file join [file dirname [info script]] techdata.tcl]
+
+# Round up to the manufacturing grid
+proc template::ceil_grid {x} {
+    set grid [techdata::get grid]
+    set steps [expr {$x / $grid}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        set whole [expr {int(ceil($steps))}]
+    }
+    return [clean [expr {$whole * $grid}]]
+}
+
+proc template::on_grid {x} {
+    set steps [expr {$x / [techdata::get grid]}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Print a length without trailing zeros
+proc template::clean {number} {
+    if {![string is double -strict $number] || [string is integer -strict $number]} {
+        return $number
+    }
+    set text [string trimright [format %.4f $number] 0]
+    return [string trimright $text .]
+}
+
+proc template::set_value {key number reason} {
+    variable value
+    variable why
+    set value($key) [clean $number]
+    set why($key) $reason
+}
+
+proc template::get {key} {
+    variable value
+    if {![info exists value($key)]} {
+        error "template: no value '$key' in the tilqa12t template"
+    }
+    return $value($key)
+}
+
+proc template::reason {key} {
+    variable why
+    get $key
+    return $why($key)
+}
+
+proc template::keys {{pattern *}} {
+    variable value
+    return [lsort [array names value $pattern]]
+}
+
+# Read the kit and fix every value
+proc template::load {args} {
+    variable value
+    variable why
+    array unset value
+    array unset why
+    techdata::load {*}$args
+
+    # Site and tracks
+    set_value site.name tilqa12t "own site of the library"
+    set_value site.width 0.46 "one vertical li1 and met2 pitch of the kit's tech LEF"
+    set_value tracks 12 "twelve horizontal pitches per row"
+    set_value track.pitch_y [techdata::get li1.pitch_y] "li1 and met1 pitch of the kit's tech LEF"
+    set_value track.offset_y [techdata::get li1.offset_y] "li1 and met1 offset of the kit's tech LEF"
+    set_value track.pitch_x [techdata::get li1.pitch_x] "li1 and met2 pitch of the kit's tech LEF"
+    set_value track.offset_x [techdata::get li1.offset_x] "li1 and met2 offset of the kit's tech LEF"
+    set_value site.height [format %.4f [expr {$value(tracks) * $value(track.pitch_y)}]] \
+        "twelve pitches of 0.34 um"
+    set_value grid [techdata::get grid] "MANUFACTURINGGRID of the kit's tech LEF"
+
+    # Rails
+    set_value rail.met1_width 0.48 "met1 rail, centred on the cell's top and bottom edges"
+    set_value rail.li1_width [techdata::get li1.width] "li1 rail under the met1 rail, at the li1 minimum width"
+    set_value rail.contact_pitch $value(site.width) "one mcon on every vertical track of each rail"
+
+    # Wells, frozen by the release-1 cells
+    set_value nwell.y1 1.91 \
+        "leaves ndiff up to 1.57 um (diff/tap.9) and pdiff from 2.09 um (diff/tap.8), so the p side gets 1.5 times the n side's height"
+    set_value nwell.y2 [format %.4f [expr {$value(site.height) + 0.19}]] \
+        "0.19 um past the VPWR edge, so flipped rows' wells overlap by 0.38 um"
+    set_value nwell.overhang 0.19 \
+        "0.19 um past each side edge, so abutted wells overlap and a pdiff half of diff/tap.3 from the edge is enclosed by 0.325 um"
+
+    # Implant bands of logic cells
+    set_value logic.nsdm.y1 0.0 "from the VGND rail centre"
+    set_value logic.nsdm.y2 $value(nwell.y1) "meets psdm at the n-well edge"
+    set_value logic.psdm.y1 $value(nwell.y1) "meets nsdm at the n-well edge"
+    set_value logic.psdm.y2 $value(site.height) "to the VPWR rail centre"
+
+    # Implant patches of tap cells
+    set implant_space [expr {max([techdata::get rule.nsdm.1], [techdata::get rule.psdm.1])}]
+    set implant_width [expr {max([techdata::get rule.nsdm.2], [techdata::get rule.psdm.2])}]
+    set_value tap.nsdm_strip.y1 0.0 "from the VGND rail centre"
+    set_value tap.nsdm_strip.y2 $implant_width \
+        "nsdm along the VGND rail at its minimum width, so the taps of two rows never meet corner to corner"
+    set_value tap.psdm.y1 $value(tap.nsdm_strip.y2) "meets the nsdm strip"
+    set_value tap.psdm.y2 [format %.4f [expr {$value(nwell.y1) - $implant_space}]] \
+        "keeps nsdm.1 and psdm.1 (0.38 um) to a neighbour's psdm band"
+    set_value tap.nsdm.y1 [format %.4f [expr {$value(nwell.y1) + $implant_space}]] \
+        "keeps 0.38 um to a neighbour's nsdm band"
+    set_value tap.nsdm.y2 [format %.4f [expr {$value(site.height) - $implant_width}]] "meets the psdm strip"
+    set_value tap.psdm_strip.y1 $value(tap.nsdm.y2) "meets the nsdm patch"
+    set_value tap.psdm_strip.y2 $value(site.height) \
+        "psdm along the VPWR rail at its minimum width, for the same reason as the nsdm strip"
+
+    # Devices and marker
+    set_value device.min_width 0.42 "a narrower standard-cell nfet extracts as special_nfet_01v8"
+    set_value marker.layer 81/4 "areaid.standardc over the boundary"
+
+    # Pins and access
+    set_value pin.layer li1 "signal pins on li1 at track crossings"
+    set_value pin.access_count 2 "free track crossings each signal pin must reach"
+    set_value access.pad_x 0.37 "met1 pad along the track, 0.0851 um^2 against met1.6's 0.083"
+    set_value access.pad_y 0.23 "a taller pad comes under 0.14 um (met1.2) from the rails at tracks 1 and 10"
+
+    # Side-edge keep-outs, half of each spacing rule rounded up
+    foreach {layer rule} {
+        diff diff/tap.3  poly poly.2  licon licon.2  npc npc.2  li1 li.3  mcon ct.2  met1 met1.2
+    } {
+        set half [ceil_grid [expr {[techdata::get rule.$rule] / 2.0}]]
+        set_value keepout.$layer $half "half of $rule ([techdata::get rule.$rule] um), rounded up to the grid"
+    }
+
+    # Tap pitch from the latch-up reach
+    set reach [techdata::get latchup]
+    set pitch [expr {int(floor(2.0 * $reach / $value(site.width) + 1e-9))}]
+    set_value tap.pitch_sites $pitch \
+        "largest tap spacing in sites that keeps every diffusion within $reach um of a tap contact centre (LU.2, LU.3)"
+
+    check
+}
+
+# Check that the template's numbers agree with the kit
+proc template::check {} {
+    variable value
+    foreach key [keys] {
+        set number $value($key)
+        if {![string is double -strict $number] || $key in {tracks tap.pitch_sites}} {
+            continue
+        }
+        if {![on_grid $number]} {
+            error "template: $key = $number is off the [techdata::get grid] um manufacturing grid"
+        }
+    }
+    foreach key {site.width site.height} {
+        if {![on_grid [expr {$value($key) / 2.0}]]} {
+            error "template: half of $key is off the manufacturing grid, so the site cannot be mirrored"
+        }
+    }
+    if {abs($value(site.width) - $value(track.pitch_x)) > 1e-9} {
+        error "template: site width $value(site.width) um differs from the kit's vertical pitch $value(track.pitch_x) um"
+    }
+    if {$value(tap.pitch_sites) < 2} {
+        error "template: latch-up reach [techdata::get latchup] um leaves no room between taps"
+    }
+    set pad_area [expr {$value(access.pad_x) * $value(access.pad_y)}]
+    if {$pad_area < [techdata::get rule.met1.6] - 1e-9} {
+        error "template: access pad area $pad_area um^2 is under met1.6"
+    }
+}
+
+# Track positions in a cell of the given sites
+proc template::tracks_x {sites} {
+    set positions {}
+    for {set i 0} {$i < $sites} {incr i} {
+        lappend positions [clean [expr {[get track.offset_x] + $i * [get track.pitch_x]}]]
+    }
+    return $positions
+}
+
+proc template::tracks_y {} {
+    set positions {}
+    for {set j 0} {$j < [get tracks]} {incr j} {
+        lappend positions [clean [expr {[get track.offset_y] + $j * [get track.pitch_y]}]]
+    }
+    return $positions
+}
+
+# Edge profile of a cell class
+#
+# Each entry is {layer y1 y2 overhang}: the shape spans the cell's whole
+# width plus the overhang at each side edge.
+proc template::profile {class} {
+    set height [get site.height]
+    set met1 [expr {[get rail.met1_width] / 2.0}]
+    set li1 [expr {[get rail.li1_width] / 2.0}]
+    set shapes [list \
+        [list met1 [expr {-$met1}] $met1 0] \
+        [list met1 [expr {$height - $met1}] [expr {$height + $met1}] 0] \
+        [list li1 [expr {-$li1}] $li1 0] \
+        [list li1 [expr {$height - $li1}] [expr {$height + $li1}] 0] \
+        [list nwell [get nwell.y1] [get nwell.y2] [get nwell.overhang]] \
+        [list marker 0 $height 0]]
+    switch -- $class {
+        logic {
+            lappend shapes [list nsdm [get logic.nsdm.y1] [get logic.nsdm.y2] 0]
+            lappend shapes [list psdm [get logic.psdm.y1] [get logic.psdm.y2] 0]
+        }
+        tap {
+            lappend shapes [list nsdm [get tap.nsdm_strip.y1] [get tap.nsdm_strip.y2] 0]
+            lappend shapes [list psdm [get tap.psdm.y1] [get tap.psdm.y2] 0]
+            lappend shapes [list nsdm [get tap.nsdm.y1] [get tap.nsdm.y2] 0]
+            lappend shapes [list psdm [get tap.psdm_strip.y1] [get tap.psdm_strip.y2] 0]
+        }
+        default {
+            error "template: no edge profile for cell class '$class' (logic or tap)"
+        }
+    }
+    set result {}
+    foreach shape $shapes {
+        lassign $shape layer y1 y2 overhang
+        lappend result [list $layer [clean $y1] [clean $y2] [clean $overhang]]
+    }
+    return $result
+}

@@ -1,0 +1,72 @@
+# Tilqa
+
+Tilqa is a quality kit for standard-cell libraries on SKY130, written in Tcl for tclsh and Magic's
+batch mode. It is proved on a small soft-error-hardened library drawn on its own 12-track
+template, the `tilqa12t` site of 0.46 by 4.08 um. Every cell is built from source: an xschem
+schematic, a Magic Tcl layout script on the shared template, and a Verilog model.
+
+## Setting up
+
+You need a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and these tools on the path:
+Magic, Netgen, KLayout, xschem, ngspice, Tcl 8.6 and GNU make. The project also needs `signoff`,
+the installed sign-off command, which judges the library from outside. Its last line is the
+verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
+
+On a fresh machine, this builds every view and signs the library off:
+
+    make
+
+This runs the unit tests and then the whole sign-off, which is what CI runs:
+
+    make test
+
+`.ci/run` installs what the build needs from Debian's packages, runs `make test`, prints the
+pending list and ends with a line `N passed, N failed`.
+
+## The library
+
+| cell | function | sites | kit cell it is set beside |
+|---|---|---|---|
+| inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 |
+| maj3_1 | X = majority of A, B and C (the voter) | MAJ3_SITES | sky130_fd_sc_hd__maj3_1 |
+| celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | CELEM_SITES | none |
+| tap_1 | n-well tap to VPWR and substrate tap to VGND, also the end cap | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
+| fill_1, fill_2 | rails and wells only | 1, 2 | sky130_fd_sc_hd__fill_1, fill_2 |
+
+Logic cells carry no taps. Their ports are the signals, then VPWR, VGND, VPB (on the n-well) and
+VNB (on the p-well). The template, with every value and its reason, is described in
+`doc/template.md`.
+
+## Building
+
+`make` runs these steps, each from what the one before wrote:
+
+1. `cells/netlist.sh` netlists each schematic with xschem into `build/schem/`.
+2. `draw/build.tcl` runs each layout script in Magic and writes `build/mag/`, `build/gds/` and
+   `build/lef/`. Set `TILQA_DRC=1` to also print Magic's own DRC of the cell.
+3. `tilqa/site_lef.tcl` writes the site LEF, and `tilqa/template_doc.tcl` the template page.
+4. `signoff run signoff/tilqa.toml` judges the built library.
+
+The LEF files in `lef/` and `doc/template.md` are committed copies of generated views. After a
+change that moves them, run `make update-views` and commit the result; sign-off compares the
+committed files with the ones it has just built.
+
+## Sign-off and open items
+
+`signoff/tilqa.toml` configures the sign-off and includes `signoff/tilqa.limits.toml`, a locked
+copy of the specification's limits. `signoff/pending` lists, one row each, every figure that is
+not met yet and every cell, check, fault and study of the brief that is not built yet, with its
+reason. Sign-off prints those rows and still runs their checks. The list is empty only when the
+library is complete, and no release is made while it holds a row.
+
+## Tests
+
+Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
+the project writes are in `tests/cases/`.
+
+| file | covers |
+|---|---|
+| `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
+| `tests/template.test` | the template's values, profiles and tap pitch against the kit |
+| `tests/draw.test` | layout scripts that must stop with an error naming the script |
