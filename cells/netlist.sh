@@ -32,14 +32,16 @@ if ! command -v xschem >/dev/null; then
 fi
 
 # xschem can exit without a netlist when HOME has no .xschem folder.
-mkdir -p build/schem "$HOME/.xschem" || exit 1
+cells_dir=${TILQA_CELLS:-cells}
+out_dir=${TILQA_BUILD:-build}/schem
+mkdir -p "$out_dir" "$HOME/.xschem" || exit 1
 
 failed=()
 for cell in "$@"; do
   echo "netlisting $cell"
-  schematic="cells/$cell/$cell.sch"
-  netlist="build/schem/$cell.spice"
-  log="build/schem/$cell.log"
+  schematic="$cells_dir/$cell/$cell.sch"
+  netlist="$out_dir/$cell.spice"
+  log="$out_dir/$cell.log"
 
   if [ -z "${ports[$cell]+set}" ]; then
     echo "FAIL $cell: no expected port list" >&2
@@ -56,7 +58,7 @@ for cell in "$@"; do
   rm -f "$netlist"
   if ! xschem -n -s -q -x --rcfile "$rcfile" \
       --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
-      -o build/schem -N "$cell.spice" "$schematic" >"$log" 2>&1; then
+      -o "$out_dir" -N "$cell.spice" "$schematic" >"$log" 2>&1; then
     echo "FAIL $cell: xschem exited with an error, see $log" >&2
     failed+=("$cell")
     continue
@@ -91,4 +93,4 @@ if [ ${#failed[@]} -gt 0 ]; then
   echo "FAILED: ${failed[*]}" >&2
   exit 1
 fi
-echo "all $# netlists written to build/schem"
+echo "all $# netlists written to $out_dir"

@@ -129,8 +129,11 @@ part, and the part stays on the pending list until it lands.
        at tt 25 °C and ss 100 °C, but Y never falls at tt 0 °C, at -40 °C, at ss 25 °C or at
        the sf corner.
      - high
-     - KEEPER_FIX
-     - KEEPER_TEST
+     - The pfet stack is widened to 1.5 um, the keeper nfet lengthened to 0.69 um and the keeper
+       pfet kept at 0.15 um, because the nfet stack wins easily. A sweep of tt, ss, ff, sf and fs
+       at -40, 25 and 100 °C switched every arc, also with the keeper 0.05 um shorter. The cost is
+       a slow falling output at ss -40 °C (about 1.3 ns) and a sixth site.
+     - The ``celem2k_keeper`` bench, run by ``signoff`` at tt and ss from -40 to 100 °C in CI.
    * - 16
      - ddmr_1 duplicates only the master latches. While the clock is low the single slave latch
        alone holds Q, so one upset in it changes Q until the next rising edge, which the

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -160 -220 0 0 {name=p5 lab=VPB}
 C {devices/iopin.sym} -160 -180 0 0 {name=p6 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -380 0 0 {name=MP0
 L=0.15
-W=1.0
+W=1.5
 nf=1 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 120 -350 0 1 {name=l2 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 120 -380 0 1 {name=l3 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -380 0 0 {name=MP1
 L=0.15
-W=1.0
+W=1.5
 nf=1 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 340 -410 0 1 {name=l5 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 340 -350 0 1 {name=l6 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 340 -380 0 1 {name=l7 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -380 0 0 {name=MP2
-L=0.6
+L=0.15
 W=0.42
 nf=1 mult=1
 model=pfet_01v8
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 340 -210 0 1 {name=l21 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 340 -150 0 1 {name=l22 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 340 -180 0 1 {name=l23 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -180 0 0 {name=MN2
-L=0.6
+L=0.69
 W=0.42
 nf=1 mult=1
 model=nfet_01v8

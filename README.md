@@ -29,8 +29,8 @@ pending list and ends with a line `N passed, N failed`.
 | cell | function | sites | kit cell it is set beside |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 |
-| maj3_1 | X = majority of A, B and C (the voter) | MAJ3_SITES | sky130_fd_sc_hd__maj3_1 |
-| celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | CELEM_SITES | none |
+| maj3_1 | X = majority of A, B and C (the voter) | 7 | sky130_fd_sc_hd__maj3_1 |
+| celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | 6 | none |
 | tap_1 | n-well tap to VPWR and substrate tap to VGND, also the end cap | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | fill_1, fill_2 | rails and wells only | 1, 2 | sky130_fd_sc_hd__fill_1, fill_2 |
 
@@ -70,3 +70,4 @@ the project writes are in `tests/cases/`.
 | `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script |
+| `tests/netlist.test` | schematic netlists and their port order |
