@@ -8,7 +8,6 @@ namespace eval draw {
     variable pins {}
     variable hints
     array set hints {}
-    variable scale 200
     variable layers
     array set layers {
         ndiff ndiffusion  pdiff pdiffusion  poly polysilicon
@@ -34,13 +33,21 @@ proc draw::value {key} {
     return $result
 }
 
-# Convert um to Magic internal units
+# Read a kit rule for the layout script
+proc draw::rule {name} {
+    if {[catch {techdata::get $name} result]} {
+        fail $result
+    }
+    return $result
+}
+
+# Convert um to Magic internal units, one unit a grid step
 proc draw::units {um} {
-    variable scale
-    set steps [expr {$um * $scale}]
+    set grid [value grid]
+    set steps [expr {$um / $grid}]
     set whole [expr {round($steps)}]
     if {abs($steps - $whole) > 1e-6} {
-        fail "coordinate $um um is off the 0.005 um grid"
+        fail "coordinate $um um is off the $grid um grid"
     }
     return $whole
 }
@@ -102,7 +109,7 @@ proc draw::begin {name site_count class_name} {
     }
 
     # Rail contacts on every vertical track
-    set half [expr {0.17 / 2.0}]
+    set half [expr {[rule mcon.width] / 2.0}]
     foreach x [template::tracks_x $site_count] {
         foreach y [list 0 $height] {
             rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -134,8 +141,9 @@ proc draw::contacts {kind x y1 y2} {
     if {$kind ni {ndc pdc psc nsc}} {
         fail "unknown contact kind '$kind'"
     }
-    set size 0.17
-    set space 0.17
+    set size [rule rule.licon.1]
+    set space [rule rule.licon.2]
+    set overhang [rule rule.li.5]
     set span [expr {$y2 - $y1}]
     set count [expr {int(floor(($span + $space) / ($size + $space) + 1e-9))}]
     if {$count < 1} {
@@ -149,21 +157,24 @@ proc draw::contacts {kind x y1 y2} {
         set bottom [expr {$start + $k * ($size + $space)}]
         rect $kind $x1 $bottom $x2 [expr {$bottom + $size}]
     }
-    rect li1 $x1 [expr {$start - 0.08}] $x2 [expr {$start + $used + 0.08}]
+    rect li1 $x1 [expr {$start - $overhang}] $x2 [expr {$start + $used + $overhang}]
     return $count
 }
 
 proc draw::snap_down {um} {
-    set grid 0.005
+    set grid [value grid]
     return [format %.4f [expr {floor($um / $grid + 1e-6) * $grid}]]
 }
 
 # Poly contact centred on x y, with its poly and li1 pads
 proc draw::polycontact {x y} {
-    set half 0.085
+    set half [expr {[rule rule.licon.1] / 2.0}]
+    set side [rule rule.licon.8]
+    set end [rule rule.licon.8a]
+    set overhang [rule rule.li.5]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect poly [expr {$x - $half - 0.05}] [expr {$y - $half - 0.08}] [expr {$x + $half + 0.05}] [expr {$y + $half + 0.08}]
-    rect li1 [expr {$x - $half}] [expr {$y - $half - 0.08}] [expr {$x + $half}] [expr {$y + $half + 0.08}]
+    rect poly [expr {$x - $half - $side}] [expr {$y - $half - $end}] [expr {$x + $half + $side}] [expr {$y + $half + $end}]
+    rect li1 [expr {$x - $half}] [expr {$y - $half - $overhang}] [expr {$x + $half}] [expr {$y + $half + $overhang}]
 }
 
 # Label a signal pin on li1

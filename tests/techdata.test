@@ -28,13 +28,13 @@ set known {
     kit sky130A grid 0.005
     li1.pitch_x 0.46 li1.pitch_y 0.34 li1.offset_x 0.23 li1.offset_y 0.17 li1.width 0.17
     met1.pitch 0.34 met1.offset 0.17 met1.width 0.14
-    met2.pitch 0.46 met2.offset 0.23 met2.width 0.14
+    met2.pitch 0.46 met2.offset 0.23 met2.width 0.14 mcon.width 0.17
     latchup 15.0 latchup.ptap 15.0 latchup.ntap 15.0
     rule.diff/tap.3 0.27 rule.diff/tap.8 0.18 rule.diff/tap.9 0.34 rule.diff/tap.10 0.18
     rule.diff/tap.11 0.13 rule.nwell.1 0.84 rule.nwell.2a 1.27
     rule.poly.1a 0.15 rule.poly.2 0.21 rule.poly.4 0.075 rule.poly.7 0.25 rule.poly.8 0.13
     rule.licon.1 0.17 rule.licon.2 0.17 rule.licon.5a 0.04 rule.licon.5c 0.06 rule.licon.7 0.12
-    rule.licon.11 0.055 rule.licon.14 0.19
+    rule.licon.8 0.05 rule.licon.8a 0.08 rule.licon.11 0.055 rule.licon.14 0.19
     rule.li.1 0.17 rule.li.3 0.17 rule.li.5 0.08 rule.li.6 0.0561
     rule.met1.1 0.14 rule.met1.2 0.14 rule.met1.6 0.083
     rule.nsdm.1 0.38 rule.nsdm.2 0.38 rule.psdm.1 0.38 rule.psdm.2 0.38 rule.ct.2 0.19
@@ -196,6 +196,7 @@ set moves {
     met2.pitch 0.46 0.465 0.465
     met2.offset 0.23 0.235 0.235
     met2.width 0.14 0.145 0.145
+    mcon.width 0.17 0.175 0.175
     rule.diff/tap.3 { 270 } { 275 } 0.275
     rule.diff/tap.8 { 180 } { 185 } 0.185
     rule.diff/tap.9 { 340 } { 345 } 0.345
@@ -213,6 +214,8 @@ set moves {
     rule.licon.5a { 40 } { 45 } 0.045
     rule.licon.5c { 60 } { 65 } 0.065
     rule.licon.7 { 120 } { 125 } 0.125
+    rule.licon.8 { 50 } { 55 } 0.055
+    rule.licon.8a { 80 } { 85 } 0.085
     rule.licon.11 { 55 } { 60 } 0.06
     rule.licon.14 { 190 } { 195 } 0.195
     rule.li.1 { 170 } { 175 } 0.175

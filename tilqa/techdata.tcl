@@ -10,7 +10,7 @@ namespace eval techdata {
         diff/tap.3 diff/tap.8 diff/tap.9 diff/tap.10 diff/tap.11
         nwell.1 nwell.2a
         poly.1a poly.2 poly.4 poly.7 poly.8
-        licon.1 licon.2 licon.5a licon.5c licon.7 licon.11 licon.14
+        licon.1 licon.2 licon.5a licon.5c licon.7 licon.8 licon.8a licon.11 licon.14
         li.1 li.3 li.5 li.6
         met1.1 met1.2 met1.6
     }
@@ -20,6 +20,9 @@ namespace eval techdata {
 
     # Routing layers and the count of numbers in their PITCH and OFFSET
     variable lefLayers {li1 2 met1 1 met2 1}
+
+    # Cut layers, whose WIDTH alone is read
+    variable lefCuts {mcon}
 
     # Position of the limit in each Magic rule statement
     variable magicValueIndex {width 2 area 2 spacing 3 surround 3 overhang 3 extend 3}
@@ -139,6 +142,7 @@ proc techdata::positive {token path line what} {
 
 proc techdata::read_lef {path} {
     variable lefLayers
+    variable lefCuts
 
     # Collect grid and layer statements
     set grid {}
@@ -218,6 +222,18 @@ proc techdata::read_lef {path} {
                 put $name.${field}_$axis [positive $token $path $line "$name $keyword"] $path $line
             }
         }
+    }
+
+    # Store the width of each cut layer
+    foreach name $lefCuts {
+        if {![dict exists $layerStatements $name WIDTH]} {
+            fail $path "" "LAYER $name has no WIDTH statement"
+        }
+        lassign [dict get $layerStatements $name WIDTH] numbers line
+        if {[llength $numbers] != 1} {
+            fail $path $line "LAYER $name WIDTH needs 1 number(s), found \"$numbers\""
+        }
+        put $name.width [positive $numbers $path $line "$name WIDTH"] $path $line
     }
 }
 
