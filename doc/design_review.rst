@@ -130,10 +130,14 @@ part, and the part stays on the pending list until it lands.
        the sf corner.
      - high
      - The pfet stack is widened to 1.5 um, the keeper nfet lengthened to 0.69 um and the keeper
-       pfet kept at 0.15 um, because the nfet stack wins easily. A sweep of tt, ss, ff, sf and fs
-       at -40, 25 and 100 °C switched every arc, also with the keeper 0.05 um shorter. The cost is
-       a slow falling output at ss -40 °C (about 1.3 ns) and a sixth site.
-     - The ``celem2k_keeper`` bench, run by ``signoff`` at tt and ss from -40 to 100 °C in CI.
+       pfet kept at 0.15 um, because the nfet stack wins easily. The sizes were chosen from a
+       one-off sizing sweep on the schematic netlist (tt, ss, ff, sf and fs at -40, 25 and
+       100 °C), in which every arc switched, also with the keeper nfet 0.05 um shorter. That
+       sweep's decks are not kept in the project. The cost is a slow falling output at ss -40 °C
+       (1.6 ns on the extracted netlist) and a sixth site.
+     - The ``celem2k_keeper`` bench, run by ``signoff`` in CI at tt and ss at -40, 25 and 100 °C
+       on the extracted netlist. The ff, sf and fs corners are not in the sign-off configuration
+       and are not run in CI.
    * - 16
      - ddmr_1 duplicates only the master latches. While the clock is low the single slave latch
        alone holds Q, so one upset in it changes Q until the next rising edge, which the

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::test
 
 # Work in a scratch folder outside the tree
-close [file tempfile scratch /tmp/techdata]
+close [file tempfile scratch]
 file delete $scratch
 file mkdir $scratch
 tcltest::configure -verbose pe -tmpdir $scratch {*}$argv

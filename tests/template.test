@@ -3,7 +3,7 @@
 package require tcltest 2.5
 namespace import tcltest::test
 
-close [file tempfile scratch /tmp/template]
+close [file tempfile scratch]
 file delete $scratch
 file mkdir $scratch
 tcltest::configure -verbose pe -tmpdir $scratch {*}$argv

@@ -13,7 +13,7 @@ the installed sign-off command, which judges the library from outside. Its last 
 verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, this builds every view and signs the library off:
+On a fresh machine, this builds every view and runs the sign-off:
 
     make
 
