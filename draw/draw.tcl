@@ -6,6 +6,7 @@ namespace eval draw {
     variable class ""
     variable script ""
     variable pins {}
+    variable per_um 0
     variable hints
     array set hints {}
     variable layers
@@ -41,15 +42,19 @@ proc draw::rule {name} {
     return $result
 }
 
-# Convert um to Magic internal units, one unit a grid step
+# Convert um to Magic internal units, refusing a point off the grid
 proc draw::units {um} {
+    variable per_um
     set grid [value grid]
     set steps [expr {$um / $grid}]
-    set whole [expr {round($steps)}]
-    if {abs($steps - $whole) > 1e-6} {
+    if {abs($steps - round($steps)) > 1e-6} {
         fail "coordinate $um um is off the $grid um grid"
     }
-    return $whole
+    set internal [expr {$um * $per_um}]
+    if {abs($internal - round($internal)) > 1e-6} {
+        fail "coordinate $um um is off Magic's internal grid"
+    }
+    return [expr {round($internal)}]
 }
 
 proc draw::set_box {x1 y1 x2 y2} {
@@ -91,6 +96,11 @@ proc draw::begin {name site_count class_name} {
     select top cell
     erase *
 
+    # Measure Magic's internal units per um
+    variable per_um
+    box 0 0 1um 1um
+    set per_um [lindex [box values] 2]
+
     set width [expr {$site_count * [value site.width]}]
     set height [value site.height]
     variable cell_width $width
@@ -105,6 +115,7 @@ proc draw::begin {name site_count class_name} {
             met1 - li1 - nwell { rect $layer $x1 $y1 $x2 $y2 }
             nsdm - psdm { hint [string toupper $layer] $x1 $y1 $x2 $y2 }
             marker { hint STDCELL $x1 $y1 $x2 $y2 }
+            default { fail "no drawing rule for profile layer '$layer'" }
         }
     }
 
