@@ -43,6 +43,22 @@ test draw-off-grid {a coordinate between grid points stops the script} -body {
     build tests/cases/draw off_grid
 } -result {1 {{ERROR: tests/cases/draw/off_grid/off_grid.tcl: draw: off_grid.tcl: coordinate 0.3125 um is off the 0.005 um grid}}}
 
+test draw-contact-fits {a span of exactly one contact takes one} -body {
+    build tests/cases/draw contact_fits
+} -result {0 {}}
+
+test draw-contact-short {a span one grid step short of a contact stops the script} -body {
+    build tests/cases/draw contact_short
+} -result {1 {{ERROR: tests/cases/draw/contact_short/contact_short.tcl: draw: contact_short.tcl: no room for a contact between y 0.50 and 0.665}}}
+
+test draw-bad-class {an unknown cell class stops the script} -body {
+    build tests/cases/draw bad_class
+} -result {1 {{ERROR: tests/cases/draw/bad_class/bad_class.tcl: draw: bad_class.tcl: unknown cell class 'sram'}}}
+
+test draw-bad-direction {a pin of no known direction stops the script} -body {
+    build tests/cases/draw bad_direction
+} -result {1 {{ERROR: tests/cases/draw/bad_direction/bad_direction.tcl: draw: bad_direction.tcl: pin A: unknown direction 'sideways'}}}
+
 test draw-missing {a cell with no script fails} -body {
     build tests/cases/draw no_such_cell
 } -result {1 {{ERROR: tests/cases/draw/no_such_cell/no_such_cell.tcl: no layout script}}}

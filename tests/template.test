@@ -82,6 +82,21 @@ test template-tap-pitch-past-limit {a reach 0.005 um short of it drops to 64} -b
     template::get tap.pitch_sites
 } -result 64
 
+# Two sites is the least tap pitch that leaves room between taps
+test template-check-pitch {a tap pitch of 2 sites passes and 1 fails} -body {
+    template::load -pdk_root $realRoot
+    set template::value(tap.pitch_sites) 2
+    template::check
+    set template::value(tap.pitch_sites) 1
+    template::check
+} -returnCodes error -result "template: latch-up reach 15.0 um leaves no room between taps"
+
+test template-check-half-site {a site whose half width is off the grid fails} -body {
+    template::load -pdk_root $realRoot
+    set template::value(site.width) 0.465
+    template::check
+} -returnCodes error -result "template: half of site.width is off the manufacturing grid, so the site cannot be mirrored"
+
 test template-profile-logic {logic profile bands} -body {
     template::load -pdk_root $realRoot
     template::profile logic
