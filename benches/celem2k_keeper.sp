@@ -21,13 +21,13 @@ vb b 0 pwl(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 21n 0 21.05n {vdd} 36n {vdd} 
 .meas tran y_rise_ns param='max(rise_after_a, rise_after_b)*1e9'
 .meas tran y_fall_ns param='max(fall_after_a, fall_after_b)*1e9'
 
-* Check the stored levels with the inputs apart
+* Check the stored levels with the inputs apart, as a share of the supply
 * Each window opens at the input edge, so the coupling of that edge onto Y is counted.
 .meas tran low_peak_a1b0 max v(y) from=1n to=6n
 .meas tran high_dip_a1b0 min v(y) from=11n to=16n
 .meas tran low_peak_a0b1 max v(y) from=21n to=26n
 .meas tran high_dip_a0b1 min v(y) from=31n to=36n
-.meas tran hold_low_v param='max(low_peak_a1b0, low_peak_a0b1)'
-.meas tran hold_high_v param='min(high_dip_a1b0, high_dip_a0b1)'
+.meas tran hold_low_ratio param='max(low_peak_a1b0, low_peak_a0b1)/vdd'
+.meas tran hold_high_ratio param='min(high_dip_a1b0, high_dip_a0b1)/vdd'
 
 .end

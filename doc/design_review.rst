@@ -3,9 +3,10 @@ Design review
 
 The plan of the library and of Tilqa was given, with the requirements only, to reviewers who had
 no part in it. They worked concrete cases through it and reported the faults they could show.
-A second reading of the plan added five cases, and the first sign-off runs of the drawn cells
-added three more. Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. A row whose test belongs to a part not built yet names that
+A second reading of the plan added five cases, the first sign-off runs of the drawn cells
+added three more, and a review of the first landing at the skewed process corners added one.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A row whose test belongs to a part not built yet names that
 part, and the part stays on the pending list until it lands.
 
 .. list-table::
@@ -135,9 +136,8 @@ part, and the part stays on the pending list until it lands.
        100 °C), in which every arc switched, also with the keeper nfet 0.05 um shorter. That
        sweep's decks are not kept in the project. The cost is a slow falling output at ss -40 °C
        (1.6 ns on the extracted netlist) and a sixth site.
-     - The ``celem2k_keeper`` bench, run by ``signoff`` in CI at tt and ss at -40, 25 and 100 °C
-       on the extracted netlist. The ff, sf and fs corners are not in the sign-off configuration
-       and are not run in CI.
+     - Superseded by row 21, which found that this sizing fails at sf. The keeper benches now
+       cover every process corner in CI.
    * - 16
      - ddmr_1 duplicates only the master latches. While the clock is low the single slave latch
        alone holds Q, so one upset in it changes Q until the next rising edge, which the
@@ -182,3 +182,26 @@ part, and the part stays on the pending list until it lands.
        ``build/verilog/CELL.v``.
      - ``signoff`` rebuilt, from release 1 characterisation on. Pending row
        ``brief:liberty:release1``.
+   * - 21
+     - celem2k_1 never switches at sf, -40 °C and 1.6 V. In the kit's sf section the nfet is fast
+       and the pfet slow. In a scratch DC run on the schematic netlist (not kept), the two-pfet
+       stack of row 15 settled yb at 0.47 V against the 0.42 by 0.69 um keeper nfet, under the
+       output inverter's 0.65 V switching point, so Y stays high. The review's runs on the
+       schematic netlist gave a fall of 0.66 ns after the last input at 1.8 V, 26 ns at 1.7 V,
+       and none at 1.65 or 1.6 V, and ``signoff`` logic at a scratch sf corner found 24 of 48
+       steps wrong. CI ran only tt and ss, so it could not see the case.
+     - high
+     - The keeper nfet is lengthened to 1.15 um, which settled yb at 1.0 V in the same scratch
+       run, and the cell grows to 7 sites. At sf, -40 °C and 1.6 V the fall takes 0.43 ns on
+       the schematic netlist (``tests/corners.test``) and 0.55 ns on the extracted one
+       (``celem2k_corners`` in ``signoff run``), against a limit of 1.0 ns. A scratch sweep of
+       the keeper length (not kept) gave 1.4 ns at L 0.9 um, and with L 1.15 um the cell still
+       switched at 1.45 V (4.1 ns), so the margin below the supply band is about 0.15 V. Y rise
+       and fall are each held to 1.0 ns with 10 fF, because ddmr_1 puts this circuit in its
+       clock-to-Q path. A keeper gated by the inputs would remove the fight altogether, but it
+       is no longer a weak keeper and needs four more devices.
+     - The ``celem2k_corners`` command bench in CI (tt, ss, ff, sf and fs, at -40, 25 and
+       100 °C, 1.6 and 1.95 V, with a logic walk through every state and input change), the
+       ``celem2k_keeper`` deck at tt and ss with its hold rows over 30 mismatch samples, and
+       the ``celem2k_old_keeper`` fault, which puts back the row 15 sizing and must fail the
+       corner bench.

@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 340 -210 0 1 {name=l21 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 340 -150 0 1 {name=l22 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 340 -180 0 1 {name=l23 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -180 0 0 {name=MN2
-L=0.69
+L=1.15
 W=0.42
 nf=1 mult=1
 model=nfet_01v8

@@ -1,10 +1,10 @@
 # celem2k_1 layout
 
-draw::begin celem2k_1 6 logic
+draw::begin celem2k_1 7 logic
 
 # Draw the n strip, narrowed under the keeper
 draw::rect ndiff 0.135 0.265 1.59 0.915
-draw::rect ndiff 1.59 0.265 2.62 0.685
+draw::rect ndiff 1.59 0.265 3.08 0.685
 
 # Draw the p strip, narrowed under the keeper and the output pfet
 draw::rect pdiff 0.565 2.345 1.595 3.845
@@ -20,15 +20,15 @@ draw::rect poly 0.40 0.135 0.55 1.355
 draw::rect poly 2.205 1.835 2.355 3.975
 
 # Add the keeper gates, long on the n side
-draw::rect poly 1.665 0.135 2.355 0.815
+draw::rect poly 1.665 0.135 2.815 0.815
 draw::rect poly 1.67 0.815 2.14 1.265
 draw::rect poly 1.67 1.265 1.82 3.975
 
 # Tie the n-side sources to VGND
 draw::contacts ndc 0.69 0.265 0.915
 draw::rect li1 0.605 0.0 0.775 0.925
-draw::contacts ndc 2.495 0.265 0.685
-draw::rect li1 2.41 0.0 2.58 0.64
+draw::contacts ndc 2.955 0.265 0.685
+draw::rect li1 2.87 0.0 3.04 0.64
 
 # Tie the p-side sources to VPWR
 draw::contacts pdc 0.69 2.345 3.845

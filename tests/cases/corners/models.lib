@@ -1,0 +1,14 @@
+* A model library with two sections for the corner bench's reader
+
+.lib fast
+.param corner_factor=1
+.include parts/fast.spice
+.include "/absolute/shared.spice"
+.endl fast
+
+.lib bare
+.param corner_factor=1
+.endl bare
+
+.lib open
+.include parts/open.spice

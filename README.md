@@ -30,7 +30,7 @@ pending list and ends with a line `N passed, N failed`.
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 |
 | maj3_1 | X = majority of A, B and C (the voter) | 7 | sky130_fd_sc_hd__maj3_1 |
-| celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | 6 | none |
+| celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | 7 | none |
 | tap_1 | n-well tap to VPWR and substrate tap to VGND, also the end cap | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | fill_1, fill_2 | rails and wells only | 1, 2 | sky130_fd_sc_hd__fill_1, fill_2 |
 
@@ -60,6 +60,28 @@ not met yet and every cell, check, fault and study of the brief that is not buil
 reason. Sign-off prints those rows and still runs their checks. The list is empty only when the
 library is complete, and no release is made while it holds a row.
 
+## Benches
+
+A ratioed circuit is judged at every process corner, because one stack can be weakest against
+its keeper at a corner that the sign-off corners (tt and ss) never reach. celem2k_1 has two
+benches, both run by `signoff run` on the netlist that `signoff extract` writes.
+
+| bench | kind | conditions | figures |
+|---|---|---|---|
+| `benches/celem2k_keeper.sp` | deck | tt and ss, at -40, 25 and 100 °C and 1.6 and 1.95 V; the hold rows also over 30 mismatch samples at tt, 1.6 V, -40 and 100 °C | Y rise and fall after the last input, stored levels as a share of the supply |
+| `benches/celem2k_corners.tcl` | command | the kit's tt, ss, ff, sf and fs sections, each at -40, 25 and 100 °C and 1.6 and 1.95 V | the same figures over a walk through every state and input change, and the steps whose Y is not within 10 % of the expected rail |
+
+The command bench reads each process section of `libs.tech/combined/sky130.lib.spice` itself,
+because a configured sf or fs corner would ask for Liberty there for every cell. `signoff` calls
+it once for each of its own corners, so its figures are printed twice. To run it alone on a
+netlist:
+
+    SIGNOFF_NETLIST=build/schem/celem2k_1.spice SIGNOFF_DIR=build/corners tclsh benches/celem2k_corners.tcl
+
+The fault `celem2k_old_keeper` (`tests/faults/celem2k_old_keeper.patch`) puts back the first
+keeper (nfet L 0.69 um at 6 sites), which never lets Y fall at sf, -40 °C and 1.6 V, and
+`signoff`'s faults check requires the corner bench to fail on it.
+
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
@@ -71,3 +93,4 @@ the project writes are in `tests/cases/`.
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script |
 | `tests/netlist.test` | schematic netlists and their port order |
+| `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
