@@ -44,8 +44,10 @@ proc corners::model_lines {library process} {
                 set path [file join $folder $path]
             }
             lappend result ".include $path"
-        } elseif {[lindex $words 0] ne "" && ![string match "\\**" [lindex $words 0]]} {
+        } elseif {[lindex $words 0] eq ".param"} {
             lappend result [string trim $line]
+        } elseif {[lindex $words 0] ne "" && ![string match "\\**" [lindex $words 0]]} {
+            error "section '$process' of $library has a line this reader does not know: '[string trim $line]'"
         }
     }
     if {!$found} {
@@ -168,6 +170,7 @@ proc corners::deck {process models netlist folder vectors} {
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     foreach temp $temps {
         foreach vdd $supplies {
+            # Set the temperature after reset, because reset brings back the deck's own
             lappend lines "alterparam vdd=$vdd" "reset" "option temp=$temp"
             lappend lines [format "tran 20p %gn" $stop]
             lappend lines "wrdata [file join $folder [wave_name $process $temp $vdd]] v(a) v(b) v(y)"
@@ -366,7 +369,17 @@ proc corners::judge {rows vectors vdd} {
     return $result
 }
 
-# Read the subcircuit's ports from a netlist
+# Refuse an ngspice log with an error or without the deck's last line
+proc corners::check_log {output deck} {
+    if {[regexp -line -nocase {^.*(error|timestep too small).*$} $output line]} {
+        error "ngspice reported a problem in $deck: '[string trim $line]'"
+    }
+    if {![string match "*corners: deck done*" $output]} {
+        error "ngspice did not finish $deck"
+    }
+}
+
+# Check the cell's ports in a netlist
 proc corners::check_netlist {path} {
     variable cell
     if {![file readable $path]} {
@@ -411,6 +424,14 @@ proc corners::main {} {
         set channel [open $deck w]
         puts -nonewline $channel [deck $process [model_lines $library $process] $netlist $folder $vectors]
         close $channel
+
+        # Clear old waveforms, because ngspice goes on after a failed wrdata
+        foreach temp $temps {
+            foreach vdd $supplies {
+                file delete [file join $folder [wave_name $process $temp $vdd]]
+            }
+        }
+
         # Run from the deck's folder, so that ngspice leaves its model reports there
         set log [file join $folder corners_$process.log]
         set here [pwd]
@@ -423,9 +444,7 @@ proc corners::main {} {
         set channel [open $log]
         set output [read $channel]
         close $channel
-        if {![string match "*corners: deck done*" $output]} {
-            error "ngspice did not finish $deck, see $log"
-        }
+        check_log $output $deck
 
         # Judge each condition and print its figures
         foreach temp $temps {

@@ -137,6 +137,10 @@ test corners-models-open {a section without .endl is an error} -body {
     corners::model_lines $cases/models.lib open
 } -returnCodes error -match glob -result {*has no .endl}
 
+test corners-models-unknown {a line other than .param or .include is an error} -body {
+    corners::model_lines $cases/models.lib nested
+} -returnCodes error -match glob -result {*does not know: '.lib other.lib tt'}
+
 test corners-models-missing {a missing library is an error} -body {
     corners::model_lines $cases/none.lib sf
 } -returnCodes error -match glob -result {cannot read the model library*}
@@ -257,6 +261,49 @@ test corners-netlist-ports {a netlist with the ports out of order is an error} -
 test corners-netlist-missing {a netlist without the cell is an error} -body {
     corners::check_netlist $cases/good.txt
 } -returnCodes error -match glob -result {*has no subcircuit celem2k_1}
+
+# The command as signoff runs it
+proc run_command {netlist} {
+    global env scratch
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_NETLIST) $netlist
+    set env(SIGNOFF_DIR) [file join $scratch command]
+    set code [catch {exec tclsh benches/celem2k_corners.tcl 2>@1} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    file delete -force [file join $scratch command]
+    return [list $code [lindex [lsearch -all -inline [split $output \n] corners:*] end]]
+}
+
+test corners-command-no-netlist {the command fails without a netlist} -body {
+    run_command [file join $scratch none.spice]
+} -match glob -result {1 {corners: cannot read the netlist*}}
+
+test corners-command-bad-model {the command fails on a model the kit lacks} -body {
+    set path [file join $scratch broken.spice]
+    set channel [open $path w]
+    puts $channel ".subckt celem2k_1 A B Y VPWR VGND VPB VNB\nxm1 Y A VGND VNB sky130_fd_pr__nfet_nokit L=0.15 W=0.42\n.ends"
+    close $channel
+    run_command $path
+} -cleanup {
+    file delete $path
+} -match glob -result {1 {corners: ngspice failed on *}}
+
+test corners-log-error {a log with an ngspice error is refused although the deck ran to its end} -body {
+    corners::check_log "No. of Data Rows : 261\nError: no such vector y\ncorners: deck done\n" deck.sp
+} -returnCodes error -result {ngspice reported a problem in deck.sp: 'Error: no such vector y'}
+
+test corners-log-timestep {a log with a failed time step is refused} -body {
+    corners::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-09\ncorners: deck done\n" deck.sp
+} -returnCodes error -match glob -result {ngspice reported a problem in deck.sp: 'doAnalyses*}
+
+test corners-log-unfinished {a log without the deck's last line is refused} -body {
+    corners::check_log "No. of Data Rows : 261\ncorners: ran sf -40 1.6\n" deck.sp
+} -returnCodes error -result {ngspice did not finish deck.sp}
+
+test corners-log-good {a clean log passes} -body {
+    corners::check_log "No. of Data Rows : 261\ncorners: deck done\n" deck.sp
+} -result {}
 
 # Second simulation: the keeper deck's own measures on the same netlist
 test corners-against-keeper-deck {the walk's delays match the keeper deck's at sf, -40 C, 1.6 V} -body {

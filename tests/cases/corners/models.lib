@@ -1,4 +1,4 @@
-* A model library with two sections for the corner bench's reader
+* A model library with sections for the corner bench's reader
 
 .lib fast
 .param corner_factor=1
@@ -9,6 +9,11 @@
 .lib bare
 .param corner_factor=1
 .endl bare
+
+.lib nested
+.include parts/nested.spice
+.lib other.lib tt
+.endl nested
 
 .lib open
 .include parts/open.spice

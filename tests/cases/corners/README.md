@@ -12,6 +12,6 @@ Inputs for `tests/corners.test`. Each waveform file has the columns that `wrdata
 | `backwards.txt` | fails: time runs backwards |
 | `columns.txt` | fails: the columns in another order |
 | `one_point.txt` | fails: a single point |
-| `models.lib` | section `fast` reads with its includes made absolute; `bare` fails (no model file); `open` fails (no `.endl`) |
+| `models.lib` | section `fast` reads with its includes made absolute; `bare` fails (no model file); `open` fails (no `.endl`); `nested` fails (a `.lib` line inside the section) |
 
 The judgement cases build ideal waveforms in the test itself, so they have no files here.
