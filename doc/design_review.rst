@@ -136,8 +136,9 @@ part, and the part stays on the pending list until it lands.
        100 °C), in which every arc switched, also with the keeper nfet 0.05 um shorter. That
        sweep's decks are not kept in the project. The cost is a slow falling output at ss -40 °C
        (1.6 ns on the extracted netlist) and a sixth site.
-     - Superseded by row 21, which found that this sizing fails at sf. The keeper benches now
-       cover every process corner in CI.
+     - The ``celem2k_corners`` command bench (tt, ss, ff, sf and fs) and the ``celem2k_keeper``
+       deck, both in CI, replace the one-off sweep. They showed that this sizing fails at sf,
+       which row 21 mends.
    * - 16
      - ddmr_1 duplicates only the master latches. While the clock is low the single slave latch
        alone holds Q, so one upset in it changes Q until the next rising edge, which the
@@ -199,7 +200,9 @@ part, and the part stays on the pending list until it lands.
        switched at 1.45 V (4.1 ns), so the margin below the supply band is about 0.15 V. Y rise
        and fall are each held to 1.0 ns with 10 fF, because ddmr_1 puts this circuit in its
        clock-to-Q path. A keeper gated by the inputs would remove the fight altogether, but it
-       is no longer a weak keeper and needs four more devices.
+       is no longer a weak keeper and needs four more devices. The weaker keeper also lowers
+       the charge that upsets yb while the inputs differ, which the critical-charge study
+       measures in release 3.
      - The ``celem2k_corners`` command bench in CI (tt, ss, ff, sf and fs, at -40, 25 and
        100 °C, 1.6 and 1.95 V, with a logic walk through every state and input change), the
        ``celem2k_keeper`` deck at tt and ss with its hold rows over 30 mismatch samples, and
