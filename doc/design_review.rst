@@ -194,7 +194,7 @@ part, and the part stays on the pending list until it lands.
      - high
      - The keeper nfet is lengthened to 1.15 um, which settled yb at 1.0 V in the same scratch
        run, and the cell grows to 7 sites. At sf, -40 °C and 1.6 V the fall takes 0.43 ns on
-       the schematic netlist (``tests/corners.test``) and 0.55 ns on the extracted one
+       the schematic netlist (``tests/corners.test``) and 0.56 ns on the extracted one
        (``celem2k_corners`` in ``signoff run``), against a limit of 1.0 ns. A scratch sweep of
        the keeper length (not kept) gave 1.4 ns at L 0.9 um, and with L 1.15 um the cell still
        switched at 1.45 V (4.1 ns), so the margin below the supply band is about 0.15 V. Y rise
