@@ -11,13 +11,23 @@ SCHEMATICS := $(foreach cell,$(CELLS),build/schem/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 TEMPLATE_FILES := $(TEMPLATE) tilqa/techdata.tcl
 
-.PHONY: all views schematics layouts signoff test unit update-views clean
+# Cells with an arc description are characterised; the rest have no logic
+CHAR_CELLS := $(sort $(notdir $(basename $(wildcard cells/*/*.arcs))))
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+LIBERTY := build/liberty/tilqa_tt_025C_1v80.lib build/liberty/tilqa_ss_100C_1v60.lib
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+
+.PHONY: all views schematics layouts extracted characterise signoff test unit update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views signoff
+all: views characterise signoff
 
 views: schematics layouts build/lef/$(SITE).lef build/doc/template.md
+
+extracted: $(EXTRACTED)
+
+characterise: $(LIBERTY) $(VERILOG)
 
 schematics: $(SCHEMATICS)
 
@@ -41,19 +51,34 @@ build/lef/$(SITE).lef: tilqa/site_lef.tcl $(TEMPLATE_FILES)
 build/doc/template.md: tilqa/template_doc.tcl $(TEMPLATE_FILES)
 	tclsh tilqa/template_doc.tcl $@ $(TEMPLATE)
 
+# Extract every cell in one run, as the sign-off's checks will simulate it
+$(EXTRACTED) &: $(SCHEMATICS) $(LAYOUTS) $(SIGNOFF_CONFIG)
+	@mkdir -p build/log
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS) >build/log/extract.log 2>&1 || { tail -n 20 build/log/extract.log; exit 1; }
+	@for cell in $(CELLS); do test -s build/extracted/$$cell.spice || { echo "no extracted netlist for $$cell"; exit 1; }; done
+
+# Characterise every corner and write Liberty and the Verilog models
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(wildcard char/*.tcl) $(wildcard cells/*/*.arcs) $(wildcard cells/*/*.v) \
+    signoff/tilqa.limits.toml
+	@mkdir -p build/log
+	tclsh char/char.tcl $(CHAR_CELLS) >build/log/char.log 2>&1 || { tail -n 20 build/log/char.log; exit 1; }
+	@tail -n 3 build/log/char.log
+
 # Copy freshly built views over the committed ones
-update-views: views
+update-views: views characterise
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/$(SITE).lef lef/
 	cp build/doc/template.md doc/template.md
+	cp $(LIBERTY) liberty/
+	cp $(VERILOG) verilog/
 
-signoff: views
+signoff: views characterise
 	signoff run $(SIGNOFF_CONFIG)
 
 unit:
 	tclsh tests/all.tcl
 
 # Unit tests and the whole sign-off, which runs even when a unit test fails
-test: views
+test: views characterise
 	@status=0; tclsh tests/all.tcl || status=1; \
 	  signoff run $(SIGNOFF_CONFIG) || status=1; \
 	  exit $$status

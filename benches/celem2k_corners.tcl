@@ -1,5 +1,7 @@
 # celem2k_1 over every process corner
 
+source [file join [file dirname [file normalize [info script]]] .. char kit.tcl]
+
 namespace eval corners {
     variable processes {tt ss ff sf fs}
     variable temps {-40 25 100}
@@ -10,56 +12,6 @@ namespace eval corners {
     variable settle 0.1
     variable missing 1e9
     variable cell celem2k_1
-}
-
-# Read one process section of the kit's combined model library
-proc corners::model_lines {library process} {
-    if {![file readable $library]} {
-        error "cannot read the model library $library"
-    }
-    set channel [open $library]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set folder [file dirname [file normalize $library]]
-    set inside 0
-    set found 0
-    set result {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside} {
-            if {[lindex $words 0] eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $process} {
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".endl"} {
-            set inside 0
-            break
-        }
-        if {[lindex $words 0] eq ".include"} {
-            set path [string trim [lindex [regexp -inline -nocase {^\s*\.include\s+(.*)$} $line] 1] " \"'"]
-            if {[file pathtype $path] ne "absolute"} {
-                set path [file join $folder $path]
-            }
-            lappend result ".include $path"
-        } elseif {[lindex $words 0] eq ".param"} {
-            lappend result [string trim $line]
-        } elseif {[lindex $words 0] ne "" && ![string match "\\**" [lindex $words 0]]} {
-            error "section '$process' of $library has a line this reader does not know: '[string trim $line]'"
-        }
-    }
-    if {!$found} {
-        error "the model library $library has no section '$process'"
-    }
-    if {$inside} {
-        error "section '$process' of $library has no .endl"
-    }
-    if {[lsearch -glob $result ".include *"] < 0} {
-        error "section '$process' of $library includes no model file"
-    }
-    return $result
 }
 
 # Give the C-element's next output
@@ -422,7 +374,7 @@ proc corners::main {} {
         # Write and run the deck of one process
         set deck [file join $folder corners_$process.sp]
         set channel [open $deck w]
-        puts -nonewline $channel [deck $process [model_lines $library $process] $netlist $folder $vectors]
+        puts -nonewline $channel [deck $process [kit::model_lines $library $process] $netlist $folder $vectors]
         close $channel
 
         # Clear old waveforms, because ngspice goes on after a failed wrdata

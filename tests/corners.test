@@ -116,33 +116,33 @@ test corners-walk-changes {every step of the walk changes an input} -body {
 
 # Kit model sections
 test corners-models-kit {the sf section of the kit names its own parameter file} -body {
-    set lines [corners::model_lines $library sf]
+    set lines [kit::model_lines $library sf]
     list [llength [lsearch -all -glob $lines "*parameters_fet_sf.spice"]] [llength [lsearch -all -glob $lines "*_fs.spice"]]
 } -result {1 0}
 
 test corners-models-paths {relative includes are made absolute and quotes dropped} -body {
-    set lines [corners::model_lines $cases/models.lib fast]
+    set lines [kit::model_lines $cases/models.lib fast]
     list [lindex $lines 0] [file tail [lindex $lines 1]] [file pathtype [lindex [lindex $lines 1] 1]] [lindex $lines 2]
 } -result {{.param corner_factor=1} fast.spice absolute {.include /absolute/shared.spice}}
 
 test corners-models-nokit {a section the library lacks is an error} -body {
-    corners::model_lines $library nokit
+    kit::model_lines $library nokit
 } -returnCodes error -match glob -result {*has no section 'nokit'}
 
 test corners-models-empty {a section that includes no model file is an error} -body {
-    corners::model_lines $cases/models.lib bare
+    kit::model_lines $cases/models.lib bare
 } -returnCodes error -match glob -result {*includes no model file}
 
 test corners-models-open {a section without .endl is an error} -body {
-    corners::model_lines $cases/models.lib open
+    kit::model_lines $cases/models.lib open
 } -returnCodes error -match glob -result {*has no .endl}
 
 test corners-models-unknown {a line other than .param or .include is an error} -body {
-    corners::model_lines $cases/models.lib nested
+    kit::model_lines $cases/models.lib nested
 } -returnCodes error -match glob -result {*does not know: '.lib other.lib tt'}
 
 test corners-models-missing {a missing library is an error} -body {
-    corners::model_lines $cases/none.lib sf
+    kit::model_lines $cases/none.lib sf
 } -returnCodes error -match glob -result {cannot read the model library*}
 
 # Waveform reader
@@ -309,7 +309,7 @@ test corners-log-good {a clean log passes} -body {
 test corners-against-keeper-deck {the walk's delays match the keeper deck's at sf, -40 C, 1.6 V} -body {
     set netlist [file normalize build/schem/celem2k_1.spice]
     corners::check_netlist $netlist
-    set models [corners::model_lines $library sf]
+    set models [kit::model_lines $library sf]
     set corners::temps {-40}
     set corners::supplies {1.6}
 
