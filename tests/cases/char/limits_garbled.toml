@@ -1,0 +1,7 @@
+# a corner whose supply is no number
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8 V
+temp = 25

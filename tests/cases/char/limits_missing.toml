@@ -1,0 +1,6 @@
+# a corner without its supply
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25

@@ -1,0 +1,20 @@
+# Characteriser cases
+
+Inputs for `tests/char.test`. The table and point cases build their ngspice result rows inside the test, so they have no files here.
+
+| file | expected |
+|---|---|
+| `cells/badpin_1/badpin_1.arcs` with `build/extracted/badpin_1.spice` | fails before any deck is written, naming badpin_1: the description's output Z is not a port of the netlist (Y is) |
+| `inv_1_delay.sp` | an inv_1 deck written apart from the characteriser (trigger and target measures, its own source); its delays at 0.15 ns and 8 fF must lie within 2 % of the committed typical Liberty |
+| `inv_golden.lib` | the Liberty writer's output for an inverter with made-up tables; it was written by the writer itself and checked against the kit's layout of a library, so it guards the format against unintended change, not the first version's correctness |
+| `xor.arcs` | reads, and its arcs are non-unate |
+| `unknown.arcs` | fails: the misspelled command `ouput` |
+| `garbled.arcs` | fails: a `$` in the function |
+| `short_row.arcs` | fails: a state row with one level for two inputs |
+| `no_output.arcs` | fails: no output |
+| `zero_drive.arcs` | fails: a drive of 0 |
+| `limits_missing.toml` | fails: a corner without `vdd` |
+| `limits_garbled.toml` | fails: `vdd = 1.8 V` |
+| `limits_none.toml` | fails: no `[[corner]]` |
+
+Not covered here: a deck whose ngspice run crashes part way (the log check is tested on text, not on a real crash), and the Verilog models of the cells with no logic.
