@@ -221,7 +221,7 @@ proc char::collect {channel deck} {
     set out [open $log w]
     puts -nonewline $out [dict get $outcome $deck]
     close $out
-    puts "char: ran [file tail [file dirname [file dirname $deck]]]/[file tail [file dirname $deck]]"
+    puts "char: ran [join [lrange [file split [file dirname $deck]] end-2 end] /]"
     incr running -1
 }
 

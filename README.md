@@ -46,11 +46,54 @@ VNB (on the p-well). The template, with every value and its reason, is described
 2. `draw/build.tcl` runs each layout script in Magic and writes `build/mag/`, `build/gds/` and
    `build/lef/`. Set `TILQA_DRC=1` to also print Magic's own DRC of the cell.
 3. `tilqa/site_lef.tcl` writes the site LEF, and `tilqa/template_doc.tcl` the template page.
-4. `signoff run signoff/tilqa.toml` judges the built library.
+4. `signoff extract` writes each cell's netlist with parasitics into `build/extracted/`.
+5. `char/char.tcl` characterises every cell with an arc description at each sign-off corner, and
+   writes `build/liberty/` and the Verilog models in `build/verilog/`.
+6. `signoff run signoff/tilqa.toml` judges the built library.
 
-The LEF files in `lef/` and `doc/template.md` are committed copies of generated views. After a
-change that moves them, run `make update-views` and commit the result; sign-off compares the
-committed files with the ones it has just built.
+The LEF files in `lef/`, the Liberty files in `liberty/`, the Verilog models in `verilog/` and
+`doc/template.md` are committed copies of generated views. After a change that moves them, run
+`make update-views` and commit the result. Sign-off compares the committed files with the ones
+it has just built, and allows Liberty figures to differ by 1 % or 0.5 ps.
+
+## Characterisation
+
+The characteriser drives ngspice on the netlist that `signoff extract` writes, with the models
+of the kit's combined library, so that it simulates exactly what the sign-off simulates again.
+Each cell has a short arc description beside its schematic:
+
+| line | meaning |
+|---|---|
+| `input A B` | the input pins, in any order |
+| `output Y {!A}` | an output and its Liberty function |
+| `state IQ {A B} {L L : - : L, H H : - : H, L H : - : N, H L : - : N}` | a state node with its Liberty state table; an output's function may then read `IQ` |
+| `drive 2` | multiplies the table's loads, for a stronger output stage |
+
+From the description alone, the characteriser finds every input edge that moves an output and
+the side states in which it does. Combinational arcs carry the slowest side state at each table
+point, together with that state's slew and energy. Arcs through a state node carry a `when`
+condition on the other inputs, and the input steps that set the state before each measured
+edge are found by a search over single-input changes.
+
+It writes one deck for each cell, corner and input, which steps through the 25 table points in
+a `.control` loop, and one deck that takes the operating point of every leakage state. The
+decks run in parallel (`--jobs`, by default `nproc`), each in its own folder under `build/char/`
+with its log.
+
+| figure | method |
+|---|---|
+| delay, output slew | 5 by 5 tables over input slew (0.01 to 1.5 ns) and load (0.5 to 120 fF for a drive of 1), 50 % in to 50 % out, slew from 20 to 80 % |
+| input ramp | straight, its 20 to 80 % time equal to the slew, as the Liberty header states |
+| internal energy | supply charge over the step, less leakage and less the load's C·VDD² on a rising output |
+| pin capacitance | charge drawn from the input source over the step, at the table's middle point, the larger over the side states |
+| leakage | supply current at the operating point of each input state, with a held state's output steered by `.nodeset` |
+
+A point whose output ends more than 2 % of the supply away from its rail stops the run, as does
+any error in an ngspice log. The Verilog model of each cell is its behaviour from `cells/` with
+a `specify` block, whose delays are the middle values of the typical corner's tables. To
+characterise some cells or corners while working:
+
+    tclsh char/char.tcl --corners tt --jobs 4 inv_1 maj3_1
 
 ## Sign-off and open items
 
@@ -82,6 +125,11 @@ The fault `celem2k_old_keeper` (`tests/faults/celem2k_old_keeper.patch`) puts ba
 keeper (nfet L 0.69 um at 6 sites), which never lets Y fall at sf, -40 °C and 1.6 V, and
 `signoff`'s faults check requires the corner bench to fail on it.
 
+The cells with no logic (tap_1, fill_1 and fill_2) have no Liberty. `benches/rails.sp` stands in
+for their logic and arcs checks: it ramps each cell's supply and reports the capacitance the cell
+adds between VPWR and VGND (at most 1 fF) and the current between them once the supply is steady
+(at most 1 pA, where one stray transistor would draw tens of pA).
+
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
@@ -94,3 +142,4 @@ the project writes are in `tests/cases/`.
 | `tests/draw.test` | layout scripts that must stop with an error naming the script |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
+| `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
