@@ -82,6 +82,13 @@ The fault `celem2k_old_keeper` (`tests/faults/celem2k_old_keeper.patch`) puts ba
 keeper (nfet L 0.69 um at 6 sites), which never lets Y fall at sf, -40 °C and 1.6 V, and
 `signoff`'s faults check requires the corner bench to fail on it.
 
+`benches/compare.tcl` sets each logic cell beside its kit cell and writes `doc/compare.md`. It
+is not a sign-off bench. After `make views`, you run it from the project's root:
+
+    tclsh benches/compare.tcl
+
+The pairs are listed in one table at the top of the script, and a new cell needs only its row.
+
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
@@ -93,4 +100,5 @@ the project writes are in `tests/cases/`.
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script |
 | `tests/netlist.test` | schematic netlists and their port order |
+| `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
