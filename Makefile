@@ -17,7 +17,7 @@ EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 LIBERTY := build/liberty/tilqa_tt_025C_1v80.lib build/liberty/tilqa_ss_100C_1v60.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all views schematics layouts extracted characterise signoff test unit update-views clean
+.PHONY: all views schematics layouts extracted characterise compare signoff test unit update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,6 +63,10 @@ $(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(wildcard char/*.tcl) $(wildcard cells/*/
 	@mkdir -p build/log
 	tclsh char/char.tcl $(CHAR_CELLS) >build/log/char.log 2>&1 || { tail -n 20 build/log/char.log; exit 1; }
 	@tail -n 3 build/log/char.log
+
+# Set each logic cell beside its kit cell in one bench
+compare: extracted
+	tclsh benches/compare.tcl
 
 # Copy freshly built views over the committed ones
 update-views: views characterise

@@ -130,6 +130,10 @@ for their logic and arcs checks: it ramps each cell's supply and reports the cap
 adds between VPWR and VGND (at most 1 fF) and the current between them once the supply is steady
 (at most 1 pA, where one stray transistor would draw tens of pA).
 
+`benches/compare.tcl` sets each logic cell beside its kit cell and writes `doc/compare.md`. It
+is not a sign-off bench, and CI does not run it. You run it with `make compare`. The pairs are
+listed in one table at the top of the script, and a new cell needs only its row.
+
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
@@ -141,5 +145,6 @@ the project writes are in `tests/cases/`.
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script |
 | `tests/netlist.test` | schematic netlists and their port order |
+| `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
