@@ -474,7 +474,7 @@ proc compare::document {pairs corner command version} {
     lappend lines "## Reading the figures" ""
     set heights [lsort -unique -real [lmap pair $pairs {format %g [dict get $pair ours lef height]}]]
     set kit_heights [lsort -unique -real [lmap pair $pairs {format %g [dict get $pair kit lef height]}]]
-    lappend lines "The area is read from each cell's LEF. Our cells are [join $heights {, }] um high on the tilqa12t site and the kit's are [join $kit_heights {, }] um high, so a cell of the same width is larger here. The devices row lists the transistor models in each extracted netlist. The template allows only nfet_01v8 and pfet_01v8, while the kit also uses high-threshold devices (those ending in _hvt), which leak less and drive less current at the same size." ""
+    lappend lines "The area is read from each cell's LEF. Our cells are [join $heights {, }] um high on the tilqa12t site and the kit's are [join $kit_heights {, }] um high, so a cell of the same width is larger here. The devices row lists the transistor models in each extracted netlist. Our release-1 cells are drawn with the standard-threshold nfet_01v8 and pfet_01v8 only, while the kit's pfets are high-threshold devices (those ending in _hvt), which leak far less and drive less current at the same size. A high-threshold pfet needs the hvtp layer over its gate, which the template does not draw yet." ""
     lappend lines "The kit cell's figures are this bench's own. They can differ from the kit's Liberty, which was characterised by other means, but both cells of a pair are always measured alike." ""
     lappend lines "An internal energy can be negative on a falling output. The rising input then charges the cell's gate and wiring capacitance to VPWR, and that charge flows back into the supply. No ratio is given for a figure that is zero or negative." ""
 
@@ -483,7 +483,7 @@ proc compare::document {pairs corner command version} {
     lappend lines "Each cell has its own supply and input sources in the deck, and VPB and VNB are tied to VPWR and VGND." ""
 
     lappend lines "## Regenerating" ""
-    lappend lines "You regenerate this page from the project's root, after `make views`, with:" ""
+    lappend lines "You regenerate this page from the project's root with `make compare`, which builds and extracts the cells and then runs:" ""
     lappend lines "    $command" ""
     lappend lines "The script runs `signoff extract` on the kit cells of its pair table, takes our cells' netlists from the build, and runs one ngspice process for each pair. This page was written by that command with $version."
     return [join $lines \n]\n

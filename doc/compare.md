@@ -54,7 +54,7 @@ The ratio is our figure over the kit's, and a ratio beyond a factor of 2 either 
 
 ## Reading the figures
 
-The area is read from each cell's LEF. Our cells are 4.08 um high on the tilqa12t site and the kit's are 2.72 um high, so a cell of the same width is larger here. The devices row lists the transistor models in each extracted netlist. The template allows only nfet_01v8 and pfet_01v8, while the kit also uses high-threshold devices (those ending in _hvt), which leak less and drive less current at the same size.
+The area is read from each cell's LEF. Our cells are 4.08 um high on the tilqa12t site and the kit's are 2.72 um high, so a cell of the same width is larger here. The devices row lists the transistor models in each extracted netlist. Our release-1 cells are drawn with the standard-threshold nfet_01v8 and pfet_01v8 only, while the kit's pfets are high-threshold devices (those ending in _hvt), which leak far less and drive less current at the same size. A high-threshold pfet needs the hvtp layer over its gate, which the template does not draw yet.
 
 The kit cell's figures are this bench's own. They can differ from the kit's Liberty, which was characterised by other means, but both cells of a pair are always measured alike.
 
@@ -68,8 +68,8 @@ Each cell has its own supply and input sources in the deck, and VPB and VNB are 
 
 ## Regenerating
 
-You regenerate this page from the project's root, after `make views`, with:
+You regenerate this page from the project's root with `make compare`, which builds and extracts the cells and then runs:
 
     tclsh benches/compare.tcl
 
-The script runs `signoff extract` on every cell of its pair table, then one ngspice process for each pair. This page was written by that command with ngspice-45.
+The script runs `signoff extract` on the kit cells of its pair table, takes our cells' netlists from the build, and runs one ngspice process for each pair. This page was written by that command with ngspice-45.
