@@ -31,6 +31,8 @@ pending list and ends with a line `N passed, N failed`.
 | inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 |
 | maj3_1 | X = majority of A, B and C (the voter) | 7 | sky130_fd_sc_hd__maj3_1 |
 | celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | 7 | none |
+| buf_2 | X = A, with twice inv_1's output widths | 4 | sky130_fd_sc_hd__buf_2 |
+| conb_1 | HI = 1 and LO = 0, each driven through a transistor of a cross-coupled pair | 3 | sky130_fd_sc_hd__conb_1 |
 | tap_1 | n-well tap to VPWR and substrate tap to VGND, also the end cap | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | fill_1, fill_2 | rails and wells only | 1, 2 | sky130_fd_sc_hd__fill_1, fill_2 |
 
