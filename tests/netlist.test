@@ -29,6 +29,17 @@ test netlist-good {the library's inverter netlists with its ports in order} -bod
     list {*}$result [regexp -line {^\.subckt inv_1 A Y VPWR VGND VPB VNB$} $text]
 } -result {0 {} 1}
 
+test netlist-buffer-tie {the buffer and the tie cell netlist with their ports in order} -body {
+    set result [netlist cells buf_2 conb_1]
+    set found {}
+    foreach cell {buf_2 conb_1} {
+        set channel [open [file join $scratch schem $cell.spice]]
+        lappend found {*}[regexp -line -inline "^\\.subckt $cell .*$" [read $channel]]
+        close $channel
+    }
+    list {*}$result $found
+} -result {0 {} {{.subckt buf_2 A X VPWR VGND VPB VNB} {.subckt conb_1 HI LO VPWR VGND VPB VNB}}}
+
 test netlist-swapped {supply ports swapped in the symbol fail} -body {
     netlist tests/cases/netlist inv_1
 } -result {1 {{FAIL inv_1: port order differs} {FAILED: inv_1}}}
