@@ -4,7 +4,8 @@ Design review
 The plan of the library and of Tilqa was given, with the requirements only, to reviewers who had
 no part in it. They worked concrete cases through it and reported the faults they could show.
 A second reading of the plan added five cases, the first sign-off runs of the drawn cells
-added three more, and a review of the first landing at the skewed process corners added one.
+added three more, a review of the first landing at the skewed process corners added one,
+and the drawing of buf_2 added one.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose test belongs to a part not built yet names that
 part, and the part stays on the pending list until it lands.
@@ -208,3 +209,16 @@ part, and the part stays on the pending list until it lands.
        ``celem2k_keeper`` deck at tt and ss with its hold rows over 30 mismatch samples, and
        the ``celem2k_old_keeper`` fault, which puts back the row 15 sizing and must fail the
        corner bench.
+   * - 22
+     - A first stage of 0.42 by 0.64 um in buf_2, as the kit's buffer has, needs a diffusion
+       step between its gate and the first output finger, 0.075 um from the input gate (poly.4)
+       and 0.25 um from the finger (poly.7). Four sites leave 0.31 um between those gates at
+       licon.11's 0.055 um, and a drawn step broke poly.7 by 0.015 um. A fifth site would cost
+       25 % of the cell's area.
+     - low
+     - The first stage is drawn at inv_1's widths (nfet 0.65 um, pfet 1.0 um), so both strips
+       run without a step, and A's gate area grows from 0.159 to 0.2475 um\ :sup:`2`. The
+       kit's 0.05 um inside areaid.standardc (licon.11a) would free 0.02 um, but Magic's own
+       check of the drawn cell (``TILQA_DRC=1``) holds 0.055 um, because the marker exists only
+       in the written GDS.
+     - ``signoff`` drc and lvs on buf_2 in CI.
