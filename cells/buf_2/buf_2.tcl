@@ -26,12 +26,13 @@ draw::rect li1 1.495 2.085 1.665 4.08
 
 # Contact A above the p strip
 draw::polycontact 0.32 3.41
-draw::pin A input 0.145 3.145 0.405 3.655
+draw::pin A input 0.145 2.805 0.405 3.655
 
 # Route ab from the input drains to the output gates
-# The p-side contacts stop low in the strip, so that A's pin above them keeps li.3.
+# The p side gets one contact, low in the strip, so that A's pin above it reaches a third
+# track crossing.
 draw::contacts ndc 0.26 0.745 1.395
-draw::contacts pdc 0.26 2.13 2.895
+draw::contacts pdc 0.26 2.09 2.55
 draw::rect li1 0.175 1.405 0.345 2.175
 draw::polycontact 0.895 1.75
 draw::rect li1 0.175 1.665 0.98 1.835
