@@ -9,6 +9,8 @@ namespace eval compare {
     # Cell pairs; each output's function comes from our cell's arc description
     variable pairs {
         inv_1   sky130_fd_sc_hd__inv_1
+        buf_2   sky130_fd_sc_hd__buf_2
+        conb_1  sky130_fd_sc_hd__conb_1
         maj3_1  sky130_fd_sc_hd__maj3_1
     }
 

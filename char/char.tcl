@@ -379,7 +379,7 @@ proc char::main {arguments} {
         foreach path [lsort [glob -directory $cells_folder */*.v]] {
             set cell [file rootname [file tail $path]]
             set timing {}
-            if {[dict exists $descriptions $cell]} {
+            if {[dict exists $results [list $typical $cell] pins]} {
                 set timing [dict get $results [list $typical $cell] pins]
             }
             set out [file join $build verilog $cell.v]

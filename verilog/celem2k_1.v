@@ -14,7 +14,7 @@ module celem2k_1 (A, B, Y, VPWR, VGND, VPB, VNB);
     if (A == B) Y = A;
 
   specify
-      (A => Y) = (0.2180, 0.2424);
-      (B => Y) = (0.2300, 0.2415);
+    (A => Y) = (0.2180, 0.2424);
+    (B => Y) = (0.2300, 0.2415);
   endspecify
 endmodule

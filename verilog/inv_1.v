@@ -10,6 +10,6 @@ module inv_1 (A, Y, VPWR, VGND, VPB, VNB);
   assign Y = ~A;
 
   specify
-      (A => Y) = (0.1164, 0.0851);
+    (A => Y) = (0.1164, 0.0851);
   endspecify
 endmodule

@@ -10,8 +10,8 @@ module maj3_1 (A, B, C, X, VPWR, VGND, VPB, VNB);
   assign X = (A & B) | (B & C) | (A & C);
 
   specify
-      (A => X) = (0.1643, 0.2072);
-      (B => X) = (0.1712, 0.2042);
-      (C => X) = (0.1623, 0.1902);
+    (A => X) = (0.1643, 0.2072);
+    (B => X) = (0.1712, 0.2042);
+    (C => X) = (0.1623, 0.1902);
   endspecify
 endmodule

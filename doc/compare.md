@@ -12,6 +12,8 @@ Each pair is driven at the middle point of the kit cell's own `cell_rise` table 
 | our cell | kit cell | input slew (ns) | load (pF) |
 |---|---|---|---|
 | inv_1 | sky130_fd_sc_hd__inv_1 | 0.122474 | 0.00952062 |
+| buf_2 | sky130_fd_sc_hd__buf_2 | 0.122474 | 0.0125672 |
+| conb_1 | sky130_fd_sc_hd__conb_1 | no input | none |
 | maj3_1 | sky130_fd_sc_hd__maj3_1 | 0.122474 | 0.00882184 |
 
 ## Results
@@ -34,6 +36,31 @@ The ratio is our figure over the kit's, and a ratio beyond a factor of 2 either 
 | arc of the rising output | A falls | A falls | |
 | arc of the falling output | A rises | A rises | |
 | devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt | |
+
+### buf_2 beside sky130_fd_sc_hd__buf_2
+
+| figure | buf_2 | sky130_fd_sc_hd__buf_2 | ratio |
+|---|---|---|---|
+| delay, rising output (ps) | 121 | 158 | 0.77 |
+| slew, rising output (ps) | 61.2 | 79.8 | 0.77 |
+| delay, falling output (ps) | 134 | 189 | 0.71 |
+| slew, falling output (ps) | 40.1 | 48.9 | 0.82 |
+| input capacitance (fF) | 2.72 | 1.92 | 1.41 |
+| internal energy, rising output (fJ) | 10.5 | 11.3 | 0.92 |
+| internal energy, falling output (fJ) | 19.7 | 17.7 | 1.11 |
+| area (um²) | 7.51 | 5.00 | 1.50 |
+| mean leakage (pW) | 767 | 13.9 | **54.96** |
+| arc of the rising output | A rises | A rises | |
+| arc of the falling output | A falls | A falls | |
+| devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt | |
+
+### conb_1 beside sky130_fd_sc_hd__conb_1
+
+| figure | conb_1 | sky130_fd_sc_hd__conb_1 | ratio |
+|---|---|---|---|
+| area (um²) | 5.63 | 3.75 | 1.50 |
+| mean leakage (pW) | 0.00 | 0.00 | n/a |
+| devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__res_generic_po | |
 
 ### maj3_1 beside sky130_fd_sc_hd__maj3_1
 
