@@ -142,7 +142,7 @@ test char-arcs-missing {a missing description stops the reader with the cell's n
 
 # Pins against the netlist
 test char-pins-missing {a pin that the netlist lacks stops the characteriser, naming the cell} -body {
-    exec [info nameofexecutable] char/char.tcl --cells $cases/cells --build $cases/build badpin_1
+    exec [info nameofexecutable] char/char.tcl --cells $cases/cells --build $cases/badpin badpin_1
 } -returnCodes error -match glob -result {*badpin_1: the arc description names pin Z, which the netlist lacks*}
 
 test char-pins-extra {a netlist port that the description does not name is an error} -body {

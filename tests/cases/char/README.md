@@ -4,7 +4,7 @@ Inputs for `tests/char.test`. The table and point cases build their ngspice resu
 
 | file | expected |
 |---|---|
-| `cells/badpin_1/badpin_1.arcs` with `build/extracted/badpin_1.spice` | fails before any deck is written, naming badpin_1: the description's output Z is not a port of the netlist (Y is) |
+| `cells/badpin_1/badpin_1.arcs` with `badpin/extracted/badpin_1.spice` | fails before any deck is written, naming badpin_1: the description's output Z is not a port of the netlist (Y is) |
 | `inv_1_delay.sp` | an inv_1 deck written apart from the characteriser (trigger and target measures, its own source); its delays at 0.15 ns and 8 fF must lie within 2 % of the committed typical Liberty |
 | `inv_golden.lib` | the Liberty writer's output for an inverter with made-up tables; it was written by the writer itself, so it guards the format against unintended change and does not prove the first version right (signoff's liberty check does that on the real files) |
 | `xor.arcs` | reads, and its arcs are non-unate |
