@@ -40,6 +40,12 @@ Logic cells carry no taps. Their ports are the signals, then VPWR, VGND, VPB (on
 VNB (on the p-well). The template, with every value and its reason, is described in
 `doc/template.md`.
 
+The logic cells are characterised at the typical corner (`liberty/tilqa_tt_025C_1v80.lib`,
+tt, 1.8 V, 25 °C) and the slow one (`liberty/tilqa_ss_100C_1v60.lib`, ss, 1.6 V, 100 °C), and
+`verilog/` holds their models with delays. `doc/compare.md` sets each of them beside its kit
+cell. The release-1 cells are drawn with standard-threshold pfets, so they are faster than the
+kit's cells and leak 24 to 55 times as much at tt.
+
 ## Building
 
 `make` runs these steps, each from what the one before wrote:

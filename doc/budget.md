@@ -3,23 +3,34 @@
 CI must finish within 60 minutes on a machine with 2 cores, so every step is budgeted in
 CPU-minutes. A step's time on 2 cores is about its CPU-minutes over 2 plus its serial part. The
 figures below were measured on this project's build machine (8 cores) in a fresh clone of the
-release-1 state with six cells drawn (inv_1, maj3_1, celem2k_1 at 7 sites, tap_1, fill_1,
-fill_2), the keeper benches at every process corner and one planted fault, with the commands
-given. CPU time is user plus system time of the command and all its children, from bash's
-`time`.
+release-1 state with eight cells drawn (inv_1, buf_2, conb_1, maj3_1, celem2k_1, tap_1, fill_1,
+fill_2), the five logic cells characterised at tt and ss, the keeper benches at every process
+corner, the rails bench and one planted fault, with the commands given. CPU time is user plus
+system time of the command and all its children, from `/usr/bin/time`.
 
 | step | command | budget (CPU-min) | CPU-min | wall, 8 cores | wall, 2 cores |
 |---|---|---|---|---|---|
-| schematics, layouts, LEF | `make -j$(nproc) views` | 4 | 0.10 | 1.4 s | 3.2 s |
-| unit tests | `tclsh tests/all.tcl` | 3 | 0.28 | 16.9 s | 16.7 s |
-| `signoff run`, whole | `signoff run signoff/tilqa.toml` | 28 | 3.94 | 77.3 s | 120.3 s |
-| CI, all of the above | `HOME=$(mktemp -d) bash .ci/run` | 88 | 4.03 | 87.2 s | 150.7 s |
+| schematics, layouts, LEF | `make -j$(nproc) views` | 4, with extraction | 0.14 | 1.2 s | 4.8 s |
+| extraction | `make extracted` | | 0.16 | 2.6 s | 4.3 s |
+| characterisation, 5 cells at tt and ss | `make characterise` | 25 | 5.47 | 57.3 s | 165.6 s |
+| unit tests | `tclsh tests/all.tcl` | 3 | 0.32 | 18.8 s | 18.4 s |
+| `signoff run`, whole | `signoff run signoff/tilqa.toml` | 28 | 4.32 | 79.6 s | 130.5 s |
+| CI, all of the above | `HOME= bash .ci/run` | 88 | 8.05 | 123 s | 290 s |
 
-The 2-core column was run with `taskset -c 0,1` in front of each command, so that `nproc` and
-`make -j` see 2 cores. The unit tests run one file at a time and gain nothing from more cores.
+The 2-core column was run with `taskset -c 0,1` in front of each command, so that `nproc`,
+`make -j` and the characteriser's job count see 2 cores. The unit tests run one file at a time
+and gain nothing from more cores. On 2 cores the characteriser took 5.04 CPU-minutes.
 
-Characterisation, the critical-charge study and the block are not built yet. Their budgets
-(25, 20 and 8 CPU-minutes) stand as planned, and each is measured when it lands.
+The characteriser writes 24 decks: one for each cell, corner and input, and one for the
+leakage states of each cell and corner. The longest are maj3_1's three input decks, each
+stepping its 25 table points through four measured edges and one step between side states.
+An earlier run of the same command in the working tree took 3.83 CPU-minutes and 37.4 s on 8
+cores, so the figure varies by about a third from run to run on this machine. The kit
+comparison (`make compare`, four pairs) is not part of CI, and took 0.18 CPU-minutes and 6.3 s
+on 8 cores.
+
+The critical-charge study and the block are not built yet. Their budgets (20 and 8
+CPU-minutes) stand as planned, and each is measured when it lands.
 
 ## Skewed corners and mismatch samples
 
