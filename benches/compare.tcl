@@ -83,25 +83,6 @@ proc compare::midpoint {text cell} {
     return [dict create slew [middle [index $table index_1]] load [middle [index $table index_2]]]
 }
 
-# Read a cell's area from the macro of that name in a LEF
-proc compare::lef_area {path cell} {
-    if {![file readable $path]} {
-        error "$cell: cannot read the LEF $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set start [string first "\nMACRO $cell\n" $text]
-    if {$start < 0} {
-        error "$cell: the LEF $path has no macro $cell"
-    }
-    set stop [string first "\nEND $cell" $text $start]
-    if {$stop < 0 || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $stop] -> width height]} {
-        error "$cell: the macro $cell in $path has no SIZE"
-    }
-    return [dict create width $width height $height area [expr {$width * $height}]]
-}
-
 # Name the deck net of one side's port
 proc compare::net {side port} {
     switch -- [string toupper $port] {
@@ -546,7 +527,7 @@ proc compare::main {arguments} {
         foreach side $sides cell [list $ours $kit] lef [list [file join $build lef $ours.lef] [file join $env(PDK_ROOT) $kit_lef]] {
             set netlist [file join $build extracted $cell.spice]
             dict set pair $side [dict create cell $cell netlist $netlist ports [deck::ports $netlist $cell] \
-                lef [lef_area $lef $cell] models [models $netlist]]
+                lef [char::lef_area $lef $cell] models [models $netlist]]
         }
         set pair [plan $pair]
         if {[llength [dict get $pair inputs]] > 0} {

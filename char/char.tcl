@@ -225,7 +225,7 @@ proc char::collect {channel deck} {
     incr running -1
 }
 
-# Read a cell's area from its LEF
+# Read a cell's size and area from the macro of that name in a LEF
 proc char::lef_area {path cell} {
     if {![file readable $path]} {
         error "$cell: cannot read the LEF $path"
@@ -233,10 +233,15 @@ proc char::lef_area {path cell} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "$cell: the LEF $path has no SIZE"
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        error "$cell: the LEF $path has no macro $cell"
     }
-    return [expr {$width * $height}]
+    set stop [string first "\nEND $cell" $text $start]
+    if {$stop < 0 || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $stop] -> width height]} {
+        error "$cell: the macro $cell in $path has no SIZE"
+    }
+    return [dict create width $width height $height area [expr {$width * $height}]]
 }
 
 # Characterise cells at corners and write Liberty and Verilog
@@ -355,7 +360,7 @@ proc char::main {arguments} {
     foreach corner $corners {
         set cells {}
         dict for {cell entry} $descriptions {
-            set area [lef_area [file join $build lef $cell.lef] $cell]
+            set area [dict get [lef_area [file join $build lef $cell.lef] $cell] area]
             lappend cells [dict merge [dict get $results [list [dict get $corner name] $cell]] \
                 [dict create description [dict get $entry description] area $area]]
         }

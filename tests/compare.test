@@ -76,11 +76,11 @@ test compare-liberty-units {a kit Liberty in picoseconds fails} -body {
 # Areas and ports
 
 test compare-area {the named macro's SIZE gives the area} -body {
-    rounded [compare::lef_area $cases/cells.lef case_wide]
+    rounded [char::lef_area $cases/cells.lef case_wide]
 } -result {width 1.38 height 4.08 area 5.6304}
 
 test compare-area-sizeless {a macro without SIZE fails} -body {
-    compare::lef_area $cases/cells.lef case_sizeless
+    char::lef_area $cases/cells.lef case_sizeless
 } -returnCodes error -result "case_sizeless: the macro case_sizeless in $cases/cells.lef has no SIZE"
 
 test compare-signals {the kit's own port order gives the same inputs} -body {
