@@ -142,22 +142,10 @@ proc compare::plan {pair} {
 # Read one side's result lines, each index exactly once
 proc compare::rows {output tag count indices} {
     set found [dict create]
-    foreach line [split $output \n] {
-        if {![string match "compare: $tag *" $line]} {
-            continue
-        }
-        set fields [lrange [regexp -all -inline {\S+} $line] [expr {1 + [llength $tag]}] end]
-        if {[llength $fields] != $count} {
-            error "ngspice line '$line' has [llength $fields] fields, expected $count"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase "*nan*" $field] || [string match -nocase "*inf*" $field]} {
-                error "ngspice line '$line' has '$field', which is no number"
-            }
-        }
+    foreach fields [deck::results $output $tag $count compare] {
         set index [lindex $fields 0]
         if {$index ni $indices} {
-            error "ngspice line '$line' has index $index, which the deck never asked for"
+            error "ngspice gave index $index of '$tag', which the deck never asked for"
         }
         if {[dict exists $found $index]} {
             error "ngspice gave index $index of '$tag' twice"

@@ -235,14 +235,15 @@ proc deck::leakage {description corner models netlist ports states} {
     return [join $lines \n]\n
 }
 
-# Read the result lines of a deck: the tag, then a fixed count of numbers
-proc deck::results {output tag count} {
+# Read the result lines of a deck: the prefix and tag, then a fixed count of numbers
+proc deck::results {output tag count {prefix char}} {
     set rows {}
+    set skip [expr {1 + [llength $tag]}]
     foreach line [split $output \n] {
-        if {![string match "char: $tag *" $line]} {
+        if {![string match "$prefix: $tag *" $line]} {
             continue
         }
-        set fields [lrange [regexp -all -inline {\S+} $line] 2 end]
+        set fields [lrange [regexp -all -inline {\S+} $line] $skip end]
         if {[llength $fields] != $count} {
             error "ngspice line '$line' has [llength $fields] fields, expected $count"
         }
