@@ -321,16 +321,6 @@ proc corners::judge {rows vectors vdd} {
     return $result
 }
 
-# Refuse an ngspice log with an error or without the deck's last line
-proc corners::check_log {output deck} {
-    if {[regexp -line -nocase {^.*(error|timestep too small).*$} $output line]} {
-        error "ngspice reported a problem in $deck: '[string trim $line]'"
-    }
-    if {![string match "*corners: deck done*" $output]} {
-        error "ngspice did not finish $deck"
-    }
-}
-
 # Check the cell's ports in a netlist
 proc corners::check_netlist {path} {
     variable cell
@@ -396,7 +386,7 @@ proc corners::main {} {
         set channel [open $log]
         set output [read $channel]
         close $channel
-        check_log $output $deck
+        kit::check_log $output $deck "corners: deck done"
 
         # Judge each condition and print its figures
         foreach temp $temps {

@@ -290,19 +290,19 @@ test corners-command-bad-model {the command fails on a model the kit lacks} -bod
 } -match glob -result {1 {corners: ngspice failed on *}}
 
 test corners-log-error {a log with an ngspice error is refused although the deck ran to its end} -body {
-    corners::check_log "No. of Data Rows : 261\nError: no such vector y\ncorners: deck done\n" deck.sp
+    kit::check_log "No. of Data Rows : 261\nError: no such vector y\ncorners: deck done\n" deck.sp "corners: deck done"
 } -returnCodes error -result {ngspice reported a problem in deck.sp: 'Error: no such vector y'}
 
 test corners-log-timestep {a log with a failed time step is refused} -body {
-    corners::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-09\ncorners: deck done\n" deck.sp
+    kit::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-09\ncorners: deck done\n" deck.sp "corners: deck done"
 } -returnCodes error -match glob -result {ngspice reported a problem in deck.sp: 'doAnalyses*}
 
 test corners-log-unfinished {a log without the deck's last line is refused} -body {
-    corners::check_log "No. of Data Rows : 261\ncorners: ran sf -40 1.6\n" deck.sp
+    kit::check_log "No. of Data Rows : 261\ncorners: ran sf -40 1.6\n" deck.sp "corners: deck done"
 } -returnCodes error -result {ngspice did not finish deck.sp}
 
 test corners-log-good {a clean log passes} -body {
-    corners::check_log "No. of Data Rows : 261\ncorners: deck done\n" deck.sp
+    kit::check_log "No. of Data Rows : 261\ncorners: deck done\n" deck.sp "corners: deck done"
 } -result {}
 
 # Second simulation: the keeper deck's own measures on the same netlist
