@@ -352,7 +352,7 @@ proc corners::main {} {
             error "$name is not set"
         }
     }
-    set netlist $env(SIGNOFF_NETLIST)
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set folder [file normalize $env(SIGNOFF_DIR)]
     file mkdir $folder
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
