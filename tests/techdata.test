@@ -39,6 +39,9 @@ set known {
     rule.met1.1 0.14 rule.met1.2 0.14 rule.met1.6 0.083
     rule.nsdm.1 0.38 rule.nsdm.2 0.38 rule.psdm.1 0.38 rule.psdm.2 0.38 rule.ct.2 0.19
     rule.npc.1 0.27 rule.npc.2 0.27
+    gds.nwell 64/20 gds.diff 65/20 gds.tap 65/44 gds.psdm 94/20 gds.nsdm 93/44 gds.poly 66/20
+    gds.licon 66/44 gds.npc 95/20 gds.li1 67/20 gds.li1.label 67/5 gds.li1.pin 67/16
+    gds.mcon 67/44 gds.met1 68/20 gds.met1.label 68/5 gds.marker 81/4 gds.boundary 235/4
 }
 
 # Compare key and value pairs, numbers to 1e-9
@@ -232,6 +235,22 @@ set moves {
     rule.ct.2 (0.19, (0.195, 0.195
     rule.npc.1 (0.27, (0.275, 0.275
     rule.npc.2 (0.27, (0.275, 0.275
+    gds.nwell {64 20} {64 21} 64/21
+    gds.diff {65 20} {65 21} 65/21
+    gds.tap {65 44} {65 45} 65/45
+    gds.psdm {94 20} {94 21} 94/21
+    gds.nsdm {93 44} {93 45} 93/45
+    gds.poly {66 20} {66 21} 66/21
+    gds.licon {66 44} {66 45} 66/45
+    gds.npc {95 20} {95 21} 95/21
+    gds.li1 {67 20} {67 21} 67/21
+    gds.li1.label {67 5} {67 6} 67/6
+    gds.li1.pin {67 16} {67 17} 67/17
+    gds.mcon {67 44} {67 45} 67/45
+    gds.met1 {68 20} {68 21} 68/21
+    gds.met1.label {68 5} {68 6} 68/6
+    gds.marker {81 4} {81 3} 81/3
+    gds.boundary {235 4} {235 5} 235/5
 }
 foreach {key old new value} $moves {
     test techdata-move-$key "$key moved to $value is read from the file" -body {
@@ -340,6 +359,12 @@ set failures [list \
         "techdata: [quote [fake tech]]: no templayer ntap_reach in cifoutput style drc" \
     missing-contact {{tech "" "width nsc/li 170" "width nsc/lx 170"}} {} \
         "techdata: [quote [fake tech]]: no width rule for nsc/li (licon.1) in the drc section" \
+    garbled-calma {{gds.li1.label {67 5} {67 x5}}} {} \
+        "techdata: [quote [fake tech]]:[line_read gds.li1.label]: cannot read \"calma 67 x5\"" \
+    missing-calma {{gds.mcon "calma" "gdsname"}} {} \
+        "techdata: [quote [fake tech]]: layer MCON has no single calma line in cifoutput style gdsii" \
+    missing-gds-style {{tech "cifoutput" "style gdsii" "style gdsio"}} {} \
+        "techdata: [quote [fake tech]]: no style gdsii in the cifoutput section" \
     ptap-one-step-over [list $ptapGrow] {} \
         "techdata: [quote [fake tech]]: latch-up reach of ptap_reach * differ by a grid step or more" \
     ntap-one-step-over [list $ntapGrow] {} \

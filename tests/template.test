@@ -63,8 +63,8 @@ test template-tracks {track positions} -body {
 
 # Half of each spacing rule, rounded up; 0.27 / 2 = 0.135 is on the grid
 test template-keepouts {edge keep-outs against the halved rules} -body {
-    lmap layer {diff poly licon npc li1 mcon met1} {template::get keepout.$layer}
-} -result {0.135 0.105 0.085 0.135 0.085 0.095 0.07}
+    lmap layer {diff poly licon npc li1 mcon met1 nwell nsdm psdm} {template::get keepout.$layer}
+} -result {0.135 0.105 0.085 0.135 0.085 0.095 0.07 0.635 0.19 0.19}
 
 # Tap pitch by hand: floor(2 x 15.0 / 0.46) = floor(65.2) = 65 sites
 test template-tap-pitch {tap pitch from the kit's latch-up reach} -body {

@@ -21,6 +21,13 @@ namespace eval techdata {
     # Routing layers and the count of numbers in their PITCH and OFFSET
     variable lefLayers {li1 2 met1 1 met2 1}
 
+    # GDS layers read from the cifoutput gdsii style
+    variable gdsLayers {
+        nwell NWELL  diff DIFF  tap TAP  psdm PSDM  nsdm NSDM  poly POLY  licon CONT  npc NPC
+        li1 LI  li1.label LITXT  li1.pin LIPIN  mcon MCON  met1 MET1  met1.label MET1TXT
+        marker STDCELL  boundary BOUND
+    }
+
     # Cut layers, whose WIDTH alone is read
     variable lefCuts {mcon}
 
@@ -327,6 +334,8 @@ proc techdata::read_magic {path kit} {
         fail $path $first "cifoutput style drc has no scalefactor"
     }
 
+    read_gds_layers $path $lines {*}[styles $lines {*}[dict get $sections cifoutput]]
+
     # Add up the grow steps of the tap reach layers
     foreach layer {ptap_reach ntap_reach} {
         set start ""
@@ -467,6 +476,50 @@ proc techdata::read_magic {path kit} {
         put latchup $ptap $path $reachLine(ptap_reach)
     } else {
         put latchup $ntap $path $reachLine(ntap_reach)
+    }
+}
+
+# Read the GDS layer and datatype of each layer the checks use
+proc techdata::read_gds_layers {path lines args} {
+    variable gdsLayers
+    set styles [dict create {*}$args]
+    if {![dict exists $styles gdsii]} {
+        fail $path "" "no style gdsii in the cifoutput section"
+    }
+    lassign [dict get $styles gdsii] first last
+
+    # Collect the calma lines under each layer, first definition only
+    set calma [dict create]
+    set current ""
+    for {set index $first} {$index < $last} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        switch -- [lindex $words 0] {
+            layer {
+                set current [lindex $words 1]
+                if {[dict exists $calma $current]} {
+                    set current ""
+                }
+                if {$current ne ""} {
+                    dict set calma $current {}
+                }
+            }
+            calma {
+                if {$current eq ""} continue
+                set line [expr {$index + 1}]
+                lassign [lrange $words 1 2] number type
+                if {[llength $words] != 3 || ![string is integer -strict $number] || ![string is integer -strict $type]} {
+                    fail $path $line "cannot read \"[string trim [lindex $lines $index]]\""
+                }
+                dict lappend calma $current [list $number/$type $line]
+            }
+        }
+    }
+    foreach {key name} $gdsLayers {
+        if {![dict exists $calma $name] || [llength [dict get $calma $name]] != 1} {
+            fail $path "" "layer $name has no single calma line in cifoutput style gdsii"
+        }
+        lassign [lindex [dict get $calma $name] 0] layer line
+        put gds.$key $layer $path $line
     }
 }
 

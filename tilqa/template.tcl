@@ -128,6 +128,7 @@ proc template::load {args} {
     # Side-edge keep-outs, half of each spacing rule rounded up
     foreach {layer rule} {
         diff diff/tap.3  poly poly.2  licon licon.2  npc npc.2  li1 li.3  mcon ct.2  met1 met1.2
+        nwell nwell.2a  nsdm nsdm.1  psdm psdm.1
     } {
         set half [ceil_grid [expr {[techdata::get rule.$rule] / 2.0}]]
         set_value keepout.$layer $half "half of $rule ([techdata::get rule.$rule] um), rounded up to the grid"

@@ -1,0 +1,436 @@
+# GDSII reader
+
+namespace eval gds {
+    # Record types and their names
+    variable names {
+        0 HEADER 1 BGNLIB 2 LIBNAME 3 UNITS 4 ENDLIB 5 BGNSTR 6 STRNAME 7 ENDSTR
+        8 BOUNDARY 9 PATH 10 SREF 11 AREF 12 TEXT 13 LAYER 14 DATATYPE 15 WIDTH
+        16 XY 17 ENDEL 18 SNAME 19 COLROW 21 NODE 22 TEXTTYPE 23 PRESENTATION
+        25 STRING 26 STRANS 27 MAG 28 ANGLE 31 REFLIBS 32 FONTS 33 PATHTYPE
+        34 GENERATIONS 35 ATTRTABLE 38 ELFLAGS 42 NODETYPE 43 PROPATTR 44 PROPVALUE
+        45 BOX 46 BOXTYPE 47 PLEX 54 FORMAT 55 MASK 56 ENDMASKS 59 LIBDIRSIZE
+        60 SRFNAME 61 LIBSECUR
+    }
+
+    # Records that carry nothing a check needs
+    variable ignored {
+        HEADER BGNLIB LIBNAME BGNSTR REFLIBS FONTS GENERATIONS ATTRTABLE ELFLAGS PLEX
+        PROPATTR PROPVALUE PRESENTATION FORMAT MASK ENDMASKS LIBDIRSIZE SRFNAME LIBSECUR
+        PATHTYPE WIDTH
+    }
+}
+
+proc gds::fail {path offset message} {
+    error "gds: $path: $message (at byte $offset)"
+}
+
+# Decode an 8-byte GDSII real (excess-64, base 16)
+proc gds::real8 {bytes} {
+    if {[string length $bytes] != 8} {
+        error "gds: real of [string length $bytes] bytes"
+    }
+    binary scan $bytes Wu word
+    set first [expr {$word >> 56}]
+    set sign [expr {$first & 0x80 ? -1.0 : 1.0}]
+    set exponent [expr {($first & 0x7f) - 64}]
+    set mantissa [expr {($word & 0x00ffffffffffffff) / double(2**56)}]
+    return [expr {$sign * $mantissa * pow(16.0, $exponent)}]
+}
+
+# Read every structure of a file into a dictionary
+#
+# The result holds dbu (the database unit in um) and cells, which maps each
+# structure name to its shapes, texts and references, all in database units.
+proc gds::read {path} {
+    variable names
+    variable ignored
+    if {![file isfile $path]} {
+        error "gds: missing file $path"
+    }
+    set channel [open $path rb]
+    set data [::read $channel]
+    close $channel
+
+    set size [string length $data]
+    set offset 0
+    set cells [dict create]
+    set dbu ""
+    set cell ""
+    set element ""
+    set ended 0
+    while {$offset < $size} {
+        if {$offset + 4 > $size} {
+            fail $path $offset "record header cut short"
+        }
+        binary scan $data @${offset}Sucucu length type datatype
+        if {$length < 4 || $offset + $length > $size} {
+            fail $path $offset "record of length $length runs past the end of the file"
+        }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        set at $offset
+        incr offset $length
+        if {![dict exists $names $type]} {
+            fail $path $at "unknown record type $type"
+        }
+        set name [dict get $names $type]
+        if {$name in $ignored} {
+            continue
+        }
+        switch -- $name {
+            UNITS {
+                set dbu [expr {[real8 [string range $body 8 15]] * 1e6}]
+                if {$dbu <= 0} {
+                    fail $path $at "database unit $dbu is not positive"
+                }
+            }
+            ENDLIB {
+                # Tape padding after ENDLIB is zero bytes
+                set ended 1
+                if {[string trim [string range $data $offset end] \x00] ne ""} {
+                    fail $path $offset "data after ENDLIB"
+                }
+                break
+            }
+            STRNAME {
+                set cell [string trimright $body \x00]
+                if {[dict exists $cells $cell]} {
+                    fail $path $at "structure $cell defined twice"
+                }
+                dict set cells $cell [dict create shapes {} texts {} refs {}]
+            }
+            ENDSTR {
+                if {$cell eq ""} {
+                    fail $path $at "ENDSTR outside a structure"
+                }
+                set cell ""
+            }
+            BOUNDARY - BOX - TEXT - SREF - AREF - PATH - NODE {
+                if {$cell eq ""} {
+                    fail $path $at "$name outside a structure"
+                }
+                if {$name in {PATH NODE}} {
+                    fail $path $at "$name elements are not read"
+                }
+                set element [dict create kind $name]
+            }
+            LAYER - DATATYPE - TEXTTYPE - BOXTYPE {
+                binary scan $body S value
+                dict set element [string tolower $name] $value
+            }
+            XY {
+                set count [expr {[string length $body] / 4}]
+                binary scan $body I$count numbers
+                dict set element xy $numbers
+            }
+            SNAME - STRING {
+                dict set element [string tolower $name] [string trimright $body \x00]
+            }
+            STRANS {
+                binary scan $body Su flags
+                dict set element reflect [expr {($flags & 0x8000) != 0}]
+                if {$flags & 0x0006} {
+                    fail $path $at "absolute magnification or angle is not read"
+                }
+            }
+            MAG {
+                if {abs([real8 $body] - 1.0) > 1e-9} {
+                    fail $path $at "magnification [real8 $body] is not read"
+                }
+            }
+            ANGLE {
+                dict set element angle [real8 $body]
+            }
+            COLROW {
+                binary scan $body SS columns rows
+                dict set element colrow [list $columns $rows]
+            }
+            ENDEL {
+                if {$element eq ""} {
+                    fail $path $at "ENDEL without an element"
+                }
+                set entry [element $path $at $element]
+                dict with cells $cell {
+                    switch -- [dict get $element kind] {
+                        BOUNDARY - BOX { lappend shapes {*}$entry }
+                        TEXT { lappend texts $entry }
+                        default { lappend refs $entry }
+                    }
+                }
+                set element ""
+            }
+        }
+    }
+    if {!$ended} {
+        fail $path $offset "no ENDLIB record"
+    }
+    if {$dbu eq ""} {
+        fail $path 0 "no UNITS record"
+    }
+    if {[dict size $cells] == 0} {
+        fail $path 0 "no structure"
+    }
+    return [dict create path $path dbu $dbu cells $cells]
+}
+
+# Turn one finished element into shapes, a text or a reference
+proc gds::element {path at element} {
+    set kind [dict get $element kind]
+    if {![dict exists $element xy]} {
+        fail $path $at "$kind element has no XY"
+    }
+    set xy [dict get $element xy]
+    switch -- $kind {
+        BOUNDARY - BOX {
+            if {![dict exists $element layer]} {
+                fail $path $at "$kind element has no layer"
+            }
+            set purpose [expr {[dict exists $element datatype] ? [dict get $element datatype] :
+                               [dict exists $element boxtype] ? [dict get $element boxtype] : ""}]
+            if {$purpose eq ""} {
+                fail $path $at "$kind element has no datatype"
+            }
+            set layer [dict get $element layer]/$purpose
+            set shapes {}
+            foreach rect [split_polygon $path $at $xy] {
+                lappend shapes [list $layer {*}$rect]
+            }
+            return $shapes
+        }
+        TEXT {
+            if {![dict exists $element string] || ![dict exists $element layer]} {
+                fail $path $at "TEXT element without its string or layer"
+            }
+            set purpose [expr {[dict exists $element texttype] ? [dict get $element texttype] : 0}]
+            lassign $xy x y
+            return [list [dict get $element layer]/$purpose $x $y [dict get $element string]]
+        }
+        SREF - AREF {
+            if {![dict exists $element sname]} {
+                fail $path $at "$kind element names no structure"
+            }
+            set angle [expr {[dict exists $element angle] ? [dict get $element angle] : 0.0}]
+            set quarter [expr {round($angle / 90.0)}]
+            if {abs($angle - 90.0 * $quarter) > 1e-9} {
+                fail $path $at "reference turned by $angle degrees"
+            }
+            set reflect [expr {[dict exists $element reflect] ? [dict get $element reflect] : 0}]
+            set transform [list [expr {$quarter % 4}] $reflect]
+            if {$kind eq "SREF"} {
+                if {[llength $xy] != 2} {
+                    fail $path $at "SREF with [llength $xy] coordinates"
+                }
+                return [list [dict get $element sname] $transform {*}$xy]
+            }
+            if {![dict exists $element colrow] || [llength $xy] != 6} {
+                fail $path $at "AREF without its columns, rows or three points"
+            }
+            lassign [dict get $element colrow] columns rows
+            lassign $xy x0 y0 xc yc xr yr
+            if {$columns < 1 || $rows < 1} {
+                fail $path $at "AREF of $columns by $rows"
+            }
+            set places {}
+            for {set row 0} {$row < $rows} {incr row} {
+                for {set column 0} {$column < $columns} {incr column} {
+                    set dx [expr {$x0 + ($xc - $x0) * $column / $columns + ($xr - $x0) * $row / $rows}]
+                    set dy [expr {$y0 + ($yc - $y0) * $column / $columns + ($yr - $y0) * $row / $rows}]
+                    lappend places $dx $dy
+                }
+            }
+            return [list [dict get $element sname] $transform {*}$places]
+        }
+    }
+}
+
+# Split a closed Manhattan polygon into rectangles, slab by slab
+proc gds::split_polygon {path at xy} {
+    set count [expr {[llength $xy] / 2}]
+    if {[llength $xy] % 2 || $count < 4} {
+        fail $path $at "polygon with [llength $xy] coordinates"
+    }
+
+    # Drop the closing point, which repeats the first
+    if {[lindex $xy 0] == [lindex $xy end-1] && [lindex $xy 1] == [lindex $xy end]} {
+        set xy [lrange $xy 0 end-2]
+        incr count -1
+    }
+    if {$count < 4} {
+        fail $path $at "polygon with $count corners"
+    }
+
+    # Collect the vertical edges and refuse any slanted one
+    set edges {}
+    set levels {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x1 [lindex $xy [expr {2 * $i}]]
+        set y1 [lindex $xy [expr {2 * $i + 1}]]
+        set next [expr {($i + 1) % $count}]
+        set x2 [lindex $xy [expr {2 * $next}]]
+        set y2 [lindex $xy [expr {2 * $next + 1}]]
+        if {$x1 != $x2 && $y1 != $y2} {
+            fail $path $at "polygon edge from ($x1 $y1) to ($x2 $y2) is not Manhattan"
+        }
+        if {$x1 == $x2 && $y1 != $y2} {
+            lappend edges [list $x1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+        }
+        lappend levels $y1
+    }
+    set levels [lsort -integer -unique $levels]
+
+    # Fill each slab between the even-odd crossings
+    set rects {}
+    foreach bottom [lrange $levels 0 end-1] top [lrange $levels 1 end] {
+        set crossings {}
+        foreach edge $edges {
+            lassign $edge x low high
+            if {$low <= $bottom && $high >= $top} {
+                lappend crossings $x
+            }
+        }
+        set crossings [lsort -integer $crossings]
+        if {[llength $crossings] % 2} {
+            fail $path $at "polygon is not closed between y $bottom and $top"
+        }
+        foreach {left right} $crossings {
+            if {$right > $left} {
+                lappend rects [list $left $bottom $right $top]
+            }
+        }
+    }
+    if {[llength $rects] == 0} {
+        fail $path $at "polygon has no area"
+    }
+    return [merge_slabs $rects]
+}
+
+# Join rectangles that stack with equal x ranges
+proc gds::merge_slabs {rects} {
+    set merged {}
+    foreach rect [lsort -index 1 -integer [lsort -index 0 -integer $rects]] {
+        lassign $rect x1 y1 x2 y2
+        set joined 0
+        for {set i 0} {$i < [llength $merged]} {incr i} {
+            lassign [lindex $merged $i] mx1 my1 mx2 my2
+            if {$mx1 == $x1 && $mx2 == $x2 && $my2 == $y1} {
+                lset merged $i [list $mx1 $my1 $mx2 $y2]
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} {
+            lappend merged $rect
+        }
+    }
+    return $merged
+}
+
+# Names of the structures that no other structure references
+proc gds::tops {library} {
+    set cells [dict get $library cells]
+    set used {}
+    dict for {name cell} $cells {
+        foreach ref [dict get $cell refs] {
+            lappend used [lindex $ref 0]
+        }
+    }
+    set result {}
+    foreach name [dict keys $cells] {
+        if {$name ni $used} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Apply a quarter turn and reflection about x, then move
+proc gds::place {transform dx dy x y} {
+    lassign $transform quarter reflect
+    if {$reflect} {
+        set y [expr {-$y}]
+    }
+    switch -- $quarter {
+        0 { set point [list $x $y] }
+        1 { set point [list [expr {-$y}] $x] }
+        2 { set point [list [expr {-$x}] [expr {-$y}]] }
+        3 { set point [list $y [expr {-$x}]] }
+    }
+    return [list [expr {[lindex $point 0] + $dx}] [expr {[lindex $point 1] + $dy}]]
+}
+
+# Shapes and texts of a structure with its references resolved
+#
+# Returns a dictionary with shapes {layer x1 y1 x2 y2} and texts
+# {layer x y string}, all in the structure's own database units.
+proc gds::flatten {library name {depth 0}} {
+    set cells [dict get $library cells]
+    if {![dict exists $cells $name]} {
+        error "gds: [dict get $library path]: no structure $name"
+    }
+    if {$depth > 64} {
+        error "gds: [dict get $library path]: references nest deeper than 64 levels at $name"
+    }
+    set cell [dict get $cells $name]
+    set shapes [dict get $cell shapes]
+    set texts [dict get $cell texts]
+    foreach ref [dict get $cell refs] {
+        set places [lassign $ref child transform]
+        if {![dict exists $cells $child]} {
+            error "gds: [dict get $library path]: $name refers to $child, which the file does not define"
+        }
+        set inner [flatten $library $child [expr {$depth + 1}]]
+        foreach {dx dy} $places {
+            foreach shape [dict get $inner shapes] {
+                lassign $shape layer x1 y1 x2 y2
+                lassign [place $transform $dx $dy $x1 $y1] ax ay
+                lassign [place $transform $dx $dy $x2 $y2] bx by
+                lappend shapes [list $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+                    [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+            }
+            foreach text [dict get $inner texts] {
+                lassign $text layer x y string
+                lassign [place $transform $dx $dy $x $y] tx ty
+                lappend texts [list $layer $tx $ty $string]
+            }
+        }
+    }
+    return [dict create shapes $shapes texts $texts]
+}
+
+# Read a file and flatten its one top structure
+proc gds::load {path {name ""}} {
+    set library [read $path]
+    if {$name eq ""} {
+        set tops [tops $library]
+        if {[llength $tops] != 1} {
+            error "gds: $path: [llength $tops] top structures ([join $tops {, }]), name the one to read"
+        }
+        set name [lindex $tops 0]
+    }
+    set flat [flatten $library $name]
+    dict set flat name $name
+    dict set flat dbu [dict get $library dbu]
+    dict set flat path $path
+    return $flat
+}
+
+# Rectangles on one layer/datatype, in database units
+proc gds::rects {flat layer} {
+    set result {}
+    foreach shape [dict get $flat shapes] {
+        if {[lindex $shape 0] eq $layer} {
+            lappend result [lrange $shape 1 4]
+        }
+    }
+    return $result
+}
+
+# Texts on one layer/datatype: {x y string}
+proc gds::texts {flat layer} {
+    set result {}
+    foreach text [dict get $flat texts] {
+        if {[lindex $text 0] eq $layer} {
+            lappend result [lrange $text 1 3]
+        }
+    }
+    return $result
+}

@@ -19,7 +19,10 @@ The site is tilqa12t, 0.46 by 4.08 um, which is 12 horizontal pitches of 0.34 um
 | `keepout.mcon` | 0.095 | half of ct.2 (0.19 um), rounded up to the grid |
 | `keepout.met1` | 0.07 | half of met1.2 (0.14 um), rounded up to the grid |
 | `keepout.npc` | 0.135 | half of npc.2 (0.27 um), rounded up to the grid |
+| `keepout.nsdm` | 0.19 | half of nsdm.1 (0.38 um), rounded up to the grid |
+| `keepout.nwell` | 0.635 | half of nwell.2a (1.27 um), rounded up to the grid |
 | `keepout.poly` | 0.105 | half of poly.2 (0.21 um), rounded up to the grid |
+| `keepout.psdm` | 0.19 | half of psdm.1 (0.38 um), rounded up to the grid |
 | `logic.nsdm.y1` | 0 | from the VGND rail centre |
 | `logic.nsdm.y2` | 1.91 | meets psdm at the n-well edge |
 | `logic.psdm.y1` | 1.91 | meets nsdm at the n-well edge |
