@@ -365,7 +365,8 @@ proc check::taps {tap_view views} {
             "$tap_name has [llength $ptap] substrate and [llength $ntap] n-well tap contacts; it needs both"]]
     }
 
-    set results {}
+    set results [list [result taps $tap_name pass "serves as the tap, with [llength $ptap] substrate and\
+        [llength $ntap] n-well tap contacts, at a pitch of $pitch_sites sites"]]
     foreach view $views {
         if {[dict get $view class] eq "tap"} continue
         set cell [dict get $view name]
