@@ -192,7 +192,8 @@ proc report::write {tilqa signoff out run} {
         if {$laid >= $distinct} {
             lappend lines "Every distinct junction was laid."
         } else {
-            lappend lines "[expr {$distinct - $laid}] distinct junctions were not laid."
+            set short [expr {$distinct - $laid}]
+            lappend lines "$short distinct junction[expr {$short == 1 ? " was" : "s were"}] not laid."
         }
     }
     foreach note [dict get $signoff checks abutment notes] {

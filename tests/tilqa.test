@@ -1,0 +1,155 @@
+# Tilqa command and report tests
+
+package require tcltest 2.5
+namespace import tcltest::test
+
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+tcltest::configure -verbose pe -tmpdir $scratch {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set cases tests/cases/report
+
+# Run the command and return its exit code and output
+proc tilqa {args} {
+    set code [catch {exec [info nameofexecutable] tilqa/tilqa.tcl {*}$args 2>@1} output]
+    if {$code} {
+        set code [lindex $::errorCode 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+proc results {path} {
+    package require json
+    set channel [open $path]
+    set data [json::json2dict [read $channel]]
+    close $channel
+    return $data
+}
+
+# Check
+test check-library {the built library passes the tclsh checks} -body {
+    lassign [tilqa check --only wells,edges,taps --results $scratch/all.json] code output
+    set data [results $scratch/all.json]
+    list $code [llength [dict get $data cells]] [dict get $data not_run] [lindex [split $output \n] end]
+} -match glob -result {0 8 {pins grid} {tilqa check: 24 passed, 0 failed, 0 could not run; wrote *all.json}}
+
+test check-one-cell {one cell is judged alone, against the library's tap} -body {
+    lassign [tilqa check --only wells,taps --results $scratch/one.json build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    set data [results $scratch/one.json]
+    list $code [dict get $data cells] [lmap result [dict get $data results] {dict get $result check}]
+} -result {0 inv_1 {wells taps taps}}
+
+test check-prints {each result is printed as it runs} -body {
+    lassign [tilqa check --only wells --results $scratch/print.json build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    lindex [split $output \n] 1
+} -result {PASS wells inv_1: n-well, nsdm and psdm match the logic profile at both side edges}
+
+test check-missing-gds {a missing GDS is an error and fails the run} -body {
+    lassign [tilqa check --only wells --results $scratch/missing.json $scratch/none.gds build/lef/inv_1.lef] code output
+    list $code [lindex [split $output \n] 0]
+} -match glob -result {1 {ERROR wells none: gds: missing file *none.gds}}
+
+test check-missing-lef {a missing LEF stops the run} -body {
+    lassign [tilqa check --only wells --results $scratch/nolef.json build/gds/inv_1.gds $scratch/none.lef] code output
+    list $code $output
+} -match glob -result {2 {tilqa: lef: missing file *none.lef}}
+
+test check-no-macro {a GDS with no LEF macro is an error} -body {
+    lassign [tilqa check --only wells --results $scratch/nomacro.json build/gds/inv_1.gds build/lef/tap_1.lef] code output
+    list $code [lindex [split $output \n] 0]
+} -result {1 {ERROR wells inv_1: no LEF macro for inv_1 (from build/gds/inv_1.gds)}}
+
+test check-missing-tap {a missing tap cell makes the taps check an error} -body {
+    lassign [tilqa check --only taps --tap $scratch/none.gds build/lef/tap_1.lef --results $scratch/notap.json \
+        build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    list $code [lindex [split $output \n] 1]
+} -match glob -result {1 {ERROR taps inv_1: no tap cell to judge against: gds: missing file *none.gds}}
+
+test check-unknown-check {an unknown check name stops the run} -body {
+    tilqa check --only wells,colour
+} -result {2 {tilqa: unknown check colour (known: wells, edges, taps, pins, grid)}}
+
+test check-unknown-option {an unknown option stops the run} -body {
+    tilqa check --colour red
+} -result {2 {tilqa: unknown option --colour}}
+
+test check-option-value {an option without its value stops the run} -body {
+    tilqa check --tap build/gds/tap_1.gds
+} -result {2 {tilqa: option --tap needs 2 value(s)}}
+
+test check-other-file {a file that is neither GDS nor LEF stops the run} -body {
+    tilqa check --only wells README.md
+} -result {2 {tilqa: README.md is neither GDS nor LEF}}
+
+test check-nokit {a template on a kit that is not here stops the run} -body {
+    set template $scratch/nokit.tcl
+    set channel [open tilqa/template.tcl]
+    set text [read $channel]
+    close $channel
+    set channel [open $template w]
+    puts $channel [string map [list {source [file join [file dirname [info script]] techdata.tcl]} \
+        "source [file join $root tilqa techdata.tcl]"] $text]
+    puts $channel {rename template::load template::load_kit
+        proc template::load {} {template::load_kit -kit nokit}}
+    close $channel
+    tilqa check --template $template --only wells
+} -result {2 {tilqa: techdata: kit nokit is not supported (sky130A only)}}
+
+test command-usage {no command prints the usage} -body {
+    lindex [tilqa] 0
+} -result 2
+
+# Report
+test report-writes {the report gives each row check, flaw and coverage} -body {
+    lassign [tilqa report --results $cases/results.json --signoff $cases/signoff.json --out $scratch/report.md \
+        --run "the test run"] code output
+    set channel [open $scratch/report.md]
+    set lines [split [read $channel] \n]
+    close $channel
+    list $code \
+        [lsearch -inline -glob $lines "| wells and taps *"] \
+        [lsearch -inline -glob $lines "| LEF against layout *"] \
+        [lsearch -inline -glob $lines "The abutment check laid*"] \
+        [lsearch -inline -glob $lines "1 distinct*"] \
+        [lsearch -inline -glob $lines "| tap_1 *"] \
+        [lsearch -inline -glob $lines "- Sign-off routed*"]
+} -result [list 0 \
+    {| wells and taps | drc: pass, 2 of 2 items passed<br>routed: open, 0 of 1 items passed | wells: fail, 1 of 2 cells passed<br>taps: pass, 2 of 2 cells passed | wells_overhang | pass: caught by the command: FAIL wells inv_1 |} \
+    {| LEF against layout | lef: fail, 0 of 1 items passed | none | lef_pin | fail: not caught: lef passed |} \
+    {The abutment check laid 9 side-by-side junctions. The library's 2 row cells, each either way round, give 16 ordered pairs, which are 10 distinct junctions, because a pair seen mirrored is the same junction.} \
+    {1 distinct junction was not laid.} \
+    {| tap_1 | fail | pass |} \
+    {- Sign-off routed, run, is open: no routed block yet.}]
+
+test report-all-junctions {a run that lays every junction says so} -body {
+    tilqa report --results $cases/results.json --signoff $cases/all_junctions.json --out $scratch/all.md --run test
+    set channel [open $scratch/all.md]
+    set text [read $channel]
+    close $channel
+    string match "*Every distinct junction was laid.*" $text
+} -result 1
+
+foreach {name results signoff pattern} {
+    missing-results none.json signoff.json {report: missing Tilqa results tests/cases/report/none.json}
+    missing-signoff results.json none.json {report: missing sign-off report tests/cases/report/none.json}
+    garbled-signoff results.json garbled.json {report: tests/cases/report/garbled.json is not JSON*}
+    no-checks results.json no_checks.json {report: tests/cases/report/no_checks.json has no 'checks' section}
+    no-faults results.json no_faults.json {report: tests/cases/report/no_faults.json has no 'faults' check}
+    bad-status bad_status.json signoff.json {report: tests/cases/report/bad_status.json: unknown status 'skipped'}
+    swapped signoff.json results.json {report: tests/cases/report/signoff.json has no 'cells' section}
+} {
+    test report-$name "$name stops the report" -body {
+        lassign [tilqa report --results $cases/$results --signoff $cases/$signoff --out $scratch/$name.md] code output
+        list $code $output [file exists $scratch/$name.md]
+    } -match glob -result [list 2 "tilqa: $pattern" 0]
+}
+
+set failed $tcltest::numTests(Failed)
+file delete -force {*}[glob -nocomplain -directory $scratch *]
+tcltest::cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]
