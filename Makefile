@@ -6,6 +6,7 @@ TEMPLATE := tilqa/template.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF_CONFIG := signoff/tilqa.toml
+TILQA := tclsh tilqa/tilqa.tcl
 
 SCHEMATICS := $(foreach cell,$(CELLS),build/schem/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
@@ -17,11 +18,11 @@ EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 LIBERTY := build/liberty/tilqa_tt_025C_1v80.lib build/liberty/tilqa_ss_100C_1v60.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all views schematics layouts extracted characterise compare signoff test unit update-views clean
+.PHONY: all views schematics layouts extracted characterise compare signoff check test unit update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views characterise signoff
+all: check
 
 views: schematics layouts build/lef/$(SITE).lef build/doc/template.md
 
@@ -78,13 +79,21 @@ update-views: views characterise
 signoff: views characterise
 	signoff run $(SIGNOFF_CONFIG)
 
+# Tilqa's own checks, the whole sign-off and the Tilqa report, each run
+# even when the one before it fails
+check: views characterise
+	@status=0; $(TILQA) check $(LAYOUTS) $(foreach cell,$(CELLS),build/lef/$(cell).lef) || status=1; \
+	  signoff run $(SIGNOFF_CONFIG) || status=1; \
+	  $(TILQA) report || status=1; \
+	  exit $$status
+
 unit:
 	tclsh tests/all.tcl
 
-# Unit tests and the whole sign-off, which runs even when a unit test fails
+# Unit tests, then everything check runs
 test: views characterise
 	@status=0; tclsh tests/all.tcl || status=1; \
-	  signoff run $(SIGNOFF_CONFIG) || status=1; \
+	  $(MAKE) --no-print-directory check || status=1; \
 	  exit $$status
 
 clean:
