@@ -84,8 +84,12 @@ proc gds::read {path} {
                 }
             }
             ENDLIB {
-                # Tape padding after ENDLIB is zero bytes
+                if {$cell ne ""} {
+                    fail $path $at "ENDLIB inside structure $cell"
+                }
                 set ended 1
+
+                # Tape padding after ENDLIB is zero bytes
                 if {[string trim [string range $data $offset end] \x00] ne ""} {
                     fail $path $offset "data after ENDLIB"
                 }
@@ -102,11 +106,17 @@ proc gds::read {path} {
                 if {$cell eq ""} {
                     fail $path $at "ENDSTR outside a structure"
                 }
+                if {$element ne ""} {
+                    fail $path $at "ENDSTR inside an element"
+                }
                 set cell ""
             }
             BOUNDARY - BOX - TEXT - SREF - AREF - PATH - NODE {
                 if {$cell eq ""} {
                     fail $path $at "$name outside a structure"
+                }
+                if {$element ne ""} {
+                    fail $path $at "$name inside another element"
                 }
                 if {$name in {PATH NODE}} {
                     fail $path $at "$name elements are not read"
@@ -133,6 +143,10 @@ proc gds::read {path} {
                 }
             }
             MAG {
+                # A label's magnification is only its drawn size, so pass it
+                if {[dict exists $element kind] && [dict get $element kind] eq "TEXT"} {
+                    continue
+                }
                 if {abs([real8 $body] - 1.0) > 1e-9} {
                     fail $path $at "magnification [real8 $body] is not read"
                 }
@@ -145,7 +159,7 @@ proc gds::read {path} {
                 dict set element colrow [list $columns $rows]
             }
             ENDEL {
-                if {$element eq ""} {
+                if {![dict exists $element kind]} {
                     fail $path $at "ENDEL without an element"
                 }
                 set entry [element $path $at $element]
