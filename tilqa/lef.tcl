@@ -7,6 +7,7 @@ namespace eval lef {
         ANTENNAPARTIALMETALSIDEAREA ANTENNAPARTIALCUTAREA ANTENNAMODEL ANTENNAMAXAREACAR
         ANTENNAMAXSIDEAREACAR ANTENNAMAXCUTCAR PROPERTY}
     variable libraryStatements {VERSION NOWIREEXTENSIONATPIN DIVIDERCHAR BUSBITCHARS}
+    variable blockWords {MACRO PIN SITE PORT OBS END UNITS LAYER RECT POLYGON}
 }
 
 proc lef::fail {path line message} {
@@ -15,6 +16,11 @@ proc lef::fail {path line message} {
 
 # Split a file into statements: {line tokens}, each ending at ';' or a block word
 proc lef::statements {path} {
+    variable macroStatements
+    variable pinStatements
+    variable libraryStatements
+    variable blockWords
+    set keywords [concat $macroStatements $pinStatements $libraryStatements $blockWords]
     if {![file isfile $path]} {
         error "lef: missing file $path"
     }
@@ -28,12 +34,21 @@ proc lef::statements {path} {
     set number 0
     foreach text $lines {
         incr number
-        set hash [string first # $text]
-        if {$hash >= 0} {
-            set text [string range $text 0 [expr {$hash - 1}]]
-        }
-        if {[catch {set words [regexp -all -inline {"[^"]*"|[^\s;]+|;} $text]}]} {
+        # Cut the comment, which cannot start inside a quoted string
+        if {[catch {set found [regexp -all -inline {"[^"]*"|#.*|[^\s;#]+|;} $text]}]} {
             fail $path $number "unreadable line"
+        }
+        set words {}
+        foreach word $found {
+            if {[string index $word 0] eq "#"} {
+                break
+            }
+            lappend words $word
+        }
+
+        # Refuse a known statement carried onto a line that starts another
+        if {[lindex $tokens 0] in $keywords && [lindex $words 0] in $keywords} {
+            fail $path $start "statement '[join $tokens]' has no ending ';'"
         }
         foreach word $words {
             if {[llength $tokens] == 0} {
@@ -64,7 +79,8 @@ proc lef::statements {path} {
 }
 
 proc lef::number {path line word} {
-    if {![string is double -strict $word]} {
+    # Take plain decimals only, because Tcl alone would also take inf, nan and 0x10
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
         fail $path $line "'$word' is not a number"
     }
     return $word
