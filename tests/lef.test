@@ -127,6 +127,7 @@ set failures {
     polygon 24 "'POLYGON' is not read inside PORT"
     origin 7 "only ORIGIN 0 0 is read"
     after_end_library 29 "'MACRO' after END LIBRARY"
+    macro_twice 52 "macro inv_1 defined twice"
 }
 foreach {name line message} $failures {
     test lef-fail-$name "$name.lef is refused at line $line" -body {

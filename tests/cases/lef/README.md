@@ -2,7 +2,7 @@
 
 Inputs for `tests/lef.test`. The test also reads the committed views `lef/inv_1.lef`, `lef/tap_1.lef` and `lef/tilqa12t.lef`. inv_1 and tap_1 must give the class, size, site, pins, directions, uses and port rectangles written in them, and the site file must read as no macro.
 
-Every failing file below is a copy of one small inv_1 macro with a single change. The reader stops with `lef: PATH:LINE: MESSAGE`, where LINE is `end` when the fault is only known at the end of the file.
+Most failing files are a copy of one small inv_1 macro with a single change. The reader stops with `lef: PATH:LINE: MESSAGE`, where LINE is `end` when the fault is only known at the end of the file.
 
 ## Files that pass
 
@@ -17,7 +17,7 @@ Every failing file below is a copy of one small inv_1 macro with a single change
 |---|---|---|
 | `nothing.lef` (absent) | | `missing file` |
 | `no_semicolon.lef` | 5 | `statement 'CLASS CORE' has no ending ';'` |
-| `no_semicolon_end.lef` | 2 | `statement 'BUSBITCHARS "[]"' has no ending ';'` |
+| `no_semicolon_end.lef` (header lines only) | 2 | `statement 'BUSBITCHARS "[]"' has no ending ';'` |
 | `unknown_in_macro.lef` | 10 | `'DENSITY' is not read inside macro inv_1` |
 | `unknown_in_pin.lef` | 14 | `'TAPERRULE' is not read inside pin A` |
 | `unknown_in_port.lef` | 17 | `'VIA' is not read inside PORT` |
@@ -32,9 +32,10 @@ Every failing file below is a copy of one small inv_1 macro with a single change
 | `polygon.lef` | 24 | `'POLYGON' is not read inside PORT` |
 | `origin.lef` | 7 | `only ORIGIN 0 0 is read` |
 | `after_end_library.lef` | 29 | `'MACRO' after END LIBRARY` |
+| `macro_twice.lef` | 52 | `macro inv_1 defined twice` (a copy of `good.lef`) |
 
 If you edit a failing file, the line numbers in the test must follow.
 
 ## Not covered
 
-RECT with MASK, ports made of vias, lower-case keywords, a statement missing its `;` when the next statement starts on the same line, and a macro defined twice in one file are not tested here.
+RECT with MASK, ports made of vias, lower-case keywords and a statement missing its `;` when the next statement starts on the same line are not tested here.
