@@ -1,6 +1,6 @@
 # GDS reader cases
 
-Inputs for `tests/gds.test`. No GDS is kept here. Every file the test reads is written into its scratch folder when it runs, by the KLayout scripts below (run with `$PYTHON_EXE`, which must import `klayout.db`) or by Tcl `binary format` inside the test. If `PYTHON_EXE` is not set, the KLayout tests fail rather than skip.
+Inputs for `tests/gds.test`. No GDS is kept here. Apart from the built inv_1, every GDS the test reads is written into its scratch folder when it runs, by the KLayout scripts below (run with `$PYTHON_EXE`, which must import `klayout.db`) or by Tcl `binary format` inside the test. If `PYTHON_EXE` is not set, the KLayout tests fail rather than skip.
 
 | script | writes |
 |---|---|
