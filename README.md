@@ -13,16 +13,17 @@ the installed sign-off command, which judges the library from outside. Its last 
 verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, this builds every view and runs the sign-off:
+On a fresh machine, this builds every view, runs Tilqa's own checks and the sign-off, and writes
+the Tilqa report (`doc/report.md`):
 
-    make
+    make check
 
-This runs the unit tests and then the whole sign-off, which is what CI runs:
+This runs the unit tests and then everything that `make check` runs, which is what CI runs:
 
     make test
 
-`.ci/run` installs what the build needs from Debian's packages, runs `make test`, prints the
-pending list and ends with a line `N passed, N failed`.
+`.ci/run` installs what the build needs from Debian's packages (tcllib among them, for JSON),
+runs `make test`, prints the pending list and ends with a line `N passed, N failed`.
 
 ## The library
 
@@ -57,12 +58,62 @@ kit's cells and leak 24 to 55 times as much at tt.
 4. `signoff extract` writes each cell's netlist with parasitics into `build/extracted/`.
 5. `char/char.tcl` characterises every cell with an arc description at each sign-off corner, and
    writes `build/liberty/` and the Verilog models in `build/verilog/`.
-6. `signoff run signoff/tilqa.toml` judges the built library.
+6. `tilqa/tilqa.tcl check` runs Tilqa's own row checks on the built GDS and LEF files.
+7. `signoff run signoff/tilqa.toml` judges the built library.
+8. `tilqa/tilqa.tcl report` writes `doc/report.md` from both results.
 
 The LEF files in `lef/`, the Liberty files in `liberty/`, the Verilog models in `verilog/` and
 `doc/template.md` are committed copies of generated views. After a change that moves them, run
 `make update-views` and commit the result. Sign-off compares the committed files with the ones
 it has just built, and allows Liberty figures to differ by 1 % or 0.5 ps.
+
+## Row checks
+
+The template promises that any two cells abut, route and tap correctly if each keeps its side
+of the contract. `signoff` judges most of that from outside (DRC of every cell, every abutted
+pair in both flips, and LEF against layout), and Tilqa checks the rest of the contract, one cell
+at a time, so that a new variant can be judged before it is placed beside the library.
+
+| row check | part judged by `signoff` | Tilqa's own check | method |
+|---|---|---|---|
+| grid | drc (the kit deck's off-grid rules), lef (width a whole number of sites) | grid | every signal pin's label on li1 lies on a track crossing |
+| wells and taps | drc (LU.2, LU.3, nwell.4 with tap_1 beside the cell), routed | wells | within each side edge's keep-out strip, n-well, nsdm and psdm are exactly the class profile's shapes |
+| | | taps | with taps at the template's pitch, every diffusion of every cell, placed at every site between two taps, lies within the kit's latch-up reach of a tap contact centre, measured as Magic grows it (the larger of the x and y offsets) |
+| abutment | abutment | edges | no shape on a layer with a spacing rule lies within half that rule of a side edge, except the profile's rails, which must be exact |
+| pin access | none | pins | in Magic, the template's access shape (an mcon with a 0.37 by 0.23 um met1 pad) is placed on each track crossing under a signal pin, and the crossing is free when Magic's DRC finds no new error there and the pad touches no met1 of another net; each signal pin needs the template's count of free crossings |
+| LEF against layout | lef | none | |
+
+The keep-out of each layer, the profiles of logic and tap cells, the access shape and the tap
+pitch are all template values, listed with their reasons in `doc/template.md`. Tilqa reads the
+GDS that Magic writes, because that is the view DRC judges and the only one holding the implants
+that Magic generates, and it reads the kit's GDS layer numbers from Magic's tech file.
+
+To check the built library, or a few cells alone against the library's tap cell:
+
+    tclsh tilqa/tilqa.tcl check
+    tclsh tilqa/tilqa.tcl check --only wells,edges build/gds/inv_1.gds build/lef/inv_1.lef
+
+| option | default | meaning |
+|---|---|---|
+| `--template FILE` | `tilqa/template.tcl` | the template to judge against |
+| `--only LIST` | every check | a comma-separated subset of wells, edges, taps, pins and grid |
+| `--tap GDS LEF` | `build/gds/tap_1.gds build/lef/tap_1.lef` | the tap cell for the taps check, when none is among the files |
+| `--results FILE` | `build/tilqa/results.json` | where the results are written |
+
+Each result is printed as it is found, as `PASS`, `FAIL` or `ERROR` with the check, the cell and
+the reason. The command exits with 1 when any check fails or cannot run, and with 2 when its
+arguments, the template or the kit cannot be read. `tclsh tilqa/tilqa.tcl report` then merges
+`build/tilqa/results.json` with the sign-off's `build/signoff/tilqa/report.json` into
+`doc/report.md`, which names the run it came from, gives each row check's result, the planted
+flaw caught for it, the abutment junctions laid against the library's full count, and what did
+not run. It fails when either file is missing or lacks a section.
+
+### Planted flaws
+
+Each row check has a copy of the library with one flaw just past its limit, and `signoff`'s
+faults check requires the check it aims at to fail on that copy while passing on the clean one.
+The flaws are in `tests/faults/`, listed in its README, and each is a `[[fault]]` entry in
+`signoff/tilqa.toml`.
 
 ## Characterisation
 
@@ -155,4 +206,8 @@ the project writes are in `tests/cases/`.
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
+| `tests/gds.test` | the GDS reader against KLayout's own flattening, and every file it must refuse |
+| `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
+| `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
+| `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
