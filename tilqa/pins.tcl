@@ -1,0 +1,390 @@
+# Pin access check
+
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
+
+namespace eval pins {
+    variable magic_script [file join [file dirname [file normalize [info script]]] pins_magic.tcl]
+
+    # DRC window around each access shape; every li1, mcon and met1 rule reaches less far
+    variable halo 0.5
+
+    # Magic prints about 40 lines of its own and 3 per try, so more means a runaway
+    variable line_allowance 1000
+    variable lines_per_try 10
+
+    variable log stdout
+}
+
+# Default Magic command for the kit
+proc pins::magic_command {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so Magic's tech file cannot be found"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    return [list magic -dnull -noconsole -rcfile $rcfile]
+}
+
+# Li1 rectangles joined to a pin's li1 labels through li1 alone
+proc pins::pin_shape {view name} {
+    set rects [dict get $view layers li1]
+    set seeds {}
+    foreach label [dict get $view labels] {
+        lassign $label x y text
+        if {$text ne $name} continue
+        for {set i 0} {$i < [llength $rects]} {incr i} {
+            if {[geom::inside [lindex $rects $i] $x $y]} {
+                lappend seeds $i
+            }
+        }
+    }
+    set shape {}
+    foreach group [geom::groups [llength $rects] [list pins::li1_joined $rects]] {
+        foreach i $seeds {
+            if {$i in $group} {
+                foreach j $group {
+                    lappend shape [lindex $rects $j]
+                }
+                break
+            }
+        }
+    }
+    return [lsort -unique $shape]
+}
+
+proc pins::li1_joined {rects i j} {
+    geom::touch [lindex $rects $i] [lindex $rects $j]
+}
+
+# Nets of a view: li1, mcon and met1 joined by contact
+#
+# Returns a list of nets, each a dict of layer to rectangles plus its names.
+proc pins::nets {view} {
+    set items {}
+    foreach layer {li1 mcon met1} {
+        foreach rect [dict get $view layers $layer] {
+            lappend items [list $layer $rect]
+        }
+    }
+    set nets {}
+    foreach group [geom::groups [llength $items] [list pins::joined $items]] {
+        set net [dict create li1 {} mcon {} met1 {} names {}]
+        foreach i $group {
+            lassign [lindex $items $i] layer rect
+            dict lappend net $layer $rect
+        }
+        foreach {key layer} {labels li1 metal_labels met1} {
+            foreach label [dict get $view $key] {
+                lassign $label x y text
+                foreach rect [dict get $net $layer] {
+                    if {[geom::inside $rect $x $y] && $text ni [dict get $net names]} {
+                        dict lappend net names $text
+                    }
+                }
+            }
+        }
+        lappend nets $net
+    }
+    return $nets
+}
+
+# Whether two items of the net list connect
+proc pins::joined {items i j} {
+    lassign [lindex $items $i] first a
+    lassign [lindex $items $j] second b
+    if {$first eq $second} {
+        return [geom::touch $a $b]
+    }
+    if {"mcon" in [list $first $second]} {
+        return [geom::overlap $a $b]
+    }
+    return 0
+}
+
+# Access shape at a crossing: contact, pad and DRC window, in database units
+#
+# A pad of an odd number of grid steps cannot be centred, so it extends one
+# half step further to the right or top.
+proc pins::shape {view x y} {
+    set dbu [dict get $view dbu]
+    set grid [check::to_db $dbu [template::get grid]]
+    set half_contact [expr {[check::to_db $dbu [techdata::get mcon.width]] / 2}]
+    set pad_x [check::to_db $dbu [template::get access.pad_x]]
+    set pad_y [check::to_db $dbu [template::get access.pad_y]]
+    set left [expr {$grid * ($pad_x / 2 / $grid)}]
+    set low [expr {$grid * ($pad_y / 2 / $grid)}]
+    set contact [list [expr {$x - $half_contact}] [expr {$y - $half_contact}] \
+        [expr {$x + $half_contact}] [expr {$y + $half_contact}]]
+    set pad [list [expr {$x - $left}] [expr {$y - $low}] [expr {$x - $left + $pad_x}] [expr {$y - $low + $pad_y}]]
+    set halo [check::to_db $dbu $pins::halo]
+    lassign [geom::bounds [list $contact $pad]] x1 y1 x2 y2
+    set window [list [expr {$x1 - $halo}] [expr {$y1 - $halo}] [expr {$x2 + $halo}] [expr {$y2 + $halo}]]
+    return [list $contact $pad $window]
+}
+
+# Shorts of an access shape to other nets, as reasons
+proc pins::shorts {nets shape contact pad} {
+    set reasons {}
+    foreach net $nets {
+        set own 0
+        foreach rect [dict get $net li1] {
+            if {$rect in $shape} {
+                set own 1
+                break
+            }
+        }
+        if {$own} continue
+        set names [dict get $net names]
+        set what [expr {[llength $names] ? "net [join $names /]" : "an unnamed net"}]
+        foreach {part layer} [list $pad met1 $contact li1] {
+            foreach rect [dict get $net $layer] {
+                if {[geom::touch $part $rect]} {
+                    set label [expr {$layer eq "met1" ? "pad" : "contact"}]
+                    lappend reasons "$label touches $layer of $what"
+                    break
+                }
+            }
+        }
+    }
+    return [lsort -unique $reasons]
+}
+
+# Write the Magic script of one cell's tries
+proc pins::write_script {folder view tries} {
+    set dbu [dict get $view dbu]
+    set lines {}
+    foreach try $tries {
+        lassign $try pin x y contact pad window
+        set um [list $pin [check::to_um $dbu $x] [check::to_um $dbu $y]]
+        foreach rect [list $contact $pad $window] {
+            lappend um [lmap value $rect {check::to_um $dbu $value}]
+        }
+        lappend lines $um
+    }
+    set path [file join $folder access.tcl]
+    set channel [open $path w]
+    puts $channel [list set access_folder $folder]
+    puts $channel [list set access_gds [file normalize [dict get $view gds]]]
+    puts $channel [list set access_cell [dict get $view name]]
+    puts $channel [list set access_tries $lines]
+    puts $channel [list source $pins::magic_script]
+    close $channel
+    return $path
+}
+
+# Run Magic on a script, reading at most a counted number of lines
+proc pins::run_magic {command script limit} {
+    set channel [open |[list {*}$command $script </dev/null 2>@1] r]
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        lappend lines $line
+        if {[llength $lines] > $limit} {
+            catch {exec kill [pid $channel]}
+            catch {close $channel}
+            error "Magic printed more than $limit lines"
+        }
+    }
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set tail [join [lrange $lines end-4 end] " | "]
+            error "Magic exited with status [lindex $code 2]: $tail"
+        }
+        error "Magic failed: $message"
+    }
+    return $lines
+}
+
+# Read Magic's lines into a dict from {pin x y} to the new DRC rules
+proc pins::parse {lines tries dbu} {
+    set wanted [dict create]
+    foreach try $tries {
+        lassign $try pin x y
+        dict set wanted [list $pin [check::to_um $dbu $x] [check::to_um $dbu $y]] 1
+    }
+    set found [dict create]
+    set done 0
+    foreach line $lines {
+        if {[string match ERROR:* $line]} {
+            error "Magic: [string range $line 7 end]"
+        }
+        if {$line eq "DONE"} {
+            set done 1
+            continue
+        }
+        if {![string match RESULT* $line] && ![string match DONE* $line]} continue
+        if {$done} {
+            error "line after DONE: $line"
+        }
+        if {![regexp {^RESULT pin (\S+) x (\S+) y (\S+) expected 0 new_errors (\d+) (ok|blocked)(?: (\S+))?$} \
+                $line -> pin x y count verdict rules]} {
+            error "unparsed line: $line"
+        }
+        if {($verdict eq "ok") != ($count == 0) || ($verdict eq "ok") != ($rules eq "")} {
+            error "inconsistent line: $line"
+        }
+        set key [list $pin $x $y]
+        if {![dict exists $wanted $key]} {
+            error "line for a crossing that was not tried: $line"
+        }
+        if {[dict exists $found $key]} {
+            error "second line for one crossing: $line"
+        }
+        dict set found $key [split $rules ,]
+    }
+    if {!$done} {
+        error "no DONE line"
+    }
+    foreach key [dict keys $wanted] {
+        if {![dict exists $found $key]} {
+            error "no line for pin [lindex $key 0] at [lindex $key 1] [lindex $key 2]"
+        }
+    }
+    return $found
+}
+
+# Pins: every signal pin reaches the template's count of free track crossings
+#
+# Returns one check result for the cell. Its figures hold each pin's free
+# count and every crossing tried as {pin x y reasons}, free when reasons is empty.
+proc check::pins {view {magic_command ""}} {
+    set cell [dict get $view name]
+    set result [pins::judge $view $magic_command]
+    puts $pins::log "pins: $cell: [dict get $result status], [dict get $result text]"
+    flush $pins::log
+    return $result
+}
+
+proc pins::judge {view magic_command} {
+    set cell [dict get $view name]
+    set dbu [dict get $view dbu]
+    set required [template::get pin.access_count]
+    set names [check::signal_pins $view]
+    if {[llength $names] == 0} {
+        return [check::result pins $cell pass "no signal pins" [dict create required $required free {}]]
+    }
+
+    # Candidates and their shorts to other nets
+    set nets [nets $view]
+    set tries {}
+    set shorts [dict create]
+    set missing {}
+    foreach name $names {
+        set shape [pin_shape $view $name]
+        if {[llength $shape] == 0} {
+            lappend missing $name
+            continue
+        }
+        foreach {x y} [check::crossings $view] {
+            set inside 0
+            foreach rect $shape {
+                if {[geom::inside $rect $x $y]} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} continue
+            lassign [shape $view $x $y] contact pad window
+            lappend tries [list $name $x $y $contact $pad $window]
+            dict set shorts [list $name [check::to_um $dbu $x] [check::to_um $dbu $y]] \
+                [shorts $nets $shape $contact $pad]
+        }
+    }
+
+    # DRC of every candidate in one Magic run
+    set found [dict create]
+    if {[llength $tries]} {
+        set gds [dict get $view gds]
+        if {![file isfile $gds]} {
+            return [check::result pins $cell error "GDS $gds is missing"]
+        }
+        close [file tempfile folder]
+        file delete $folder
+        file mkdir $folder
+        set code [catch {
+            if {$magic_command eq ""} {
+                set magic_command [magic_command]
+            }
+            set script [write_script $folder $view $tries]
+            set limit [expr {$pins::line_allowance + $pins::lines_per_try * [llength $tries]}]
+            set found [parse [run_magic $magic_command $script $limit] $tries $dbu]
+        } message]
+        file delete -force $folder
+        if {$code} {
+            return [check::result pins $cell error "Magic's tries could not be read: $message"]
+        }
+    }
+
+    # Count free crossings and name what blocks the rest
+    set free [dict create]
+    set verdicts {}
+    set parts {}
+    set blocked {}
+    set failing {}
+    foreach name $names {
+        set count 0
+        set total 0
+        dict for {key rules} $found {
+            lassign $key pin x y
+            if {$pin ne $name} continue
+            incr total
+            set reasons [concat $rules [dict get $shorts $key]]
+            lappend verdicts [list $pin $x $y $reasons]
+            if {[llength $reasons] == 0} {
+                incr count
+            } else {
+                lappend blocked "$pin at ($x, $y): [join $reasons {, }]"
+            }
+        }
+        dict set free $name $count
+        if {$name in $missing} {
+            lappend parts "$name has no li1 label on li1, 0 free"
+        } else {
+            lappend parts "$name $count of $total crossings free"
+        }
+        if {$count < $required} {
+            lappend failing $name
+        }
+    }
+
+    set least ""
+    dict for {name count} $free {
+        if {$least eq "" || $count < [dict get $free $least]} {
+            set least $name
+        }
+    }
+    set figures [dict create required $required free $free least [dict get $free $least] least_pin $least \
+        crossings $verdicts]
+    set text "[join $parts {, }] ($required required)"
+    if {[llength $blocked]} {
+        append text "; blocked: [join $blocked {; }]"
+    }
+    if {[llength $failing]} {
+        return [check::result pins $cell fail "[join $failing {, }] below $required free crossings: $text" $figures]
+    }
+    return [check::result pins $cell pass $text $figures]
+}
+
+# Check cells from the build folder: tclsh tilqa/pins.tcl ?-template FILE? CELL...
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set template_file tilqa/template.tcl
+    if {[lindex $argv 0] eq "-template"} {
+        set template_file [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    source $template_file
+    template::load
+    set status 0
+    foreach cell $argv {
+        set gds [file join build gds $cell.gds]
+        if {[catch {check::view $gds [lef::read [file join build lef $cell.lef]]} view]} {
+            puts "pins: $cell: error, $view"
+            set status 1
+            continue
+        }
+        if {[dict get [check::pins $view] status] ne "pass"} {
+            set status 1
+        }
+    }
+    exit $status
+}
