@@ -1,0 +1,167 @@
+# Pin access check tests
+
+package require tcltest 2.5
+namespace import tcltest::test
+
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+tcltest::configure -verbose pe -tmpdir $scratch {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set, so Magic's tech file cannot be found"
+    exit 1
+}
+source tilqa/template.tcl
+source tilqa/pins.tcl
+template::load
+set cases tests/cases/pins
+set magic [pins::magic_command]
+
+# Build one cell into the scratch folder and read its view
+proc cell_view {folder cell} {
+    global env magic scratch
+    puts "building $cell"
+    set build [file join $scratch build]
+    set env(TILQA_CELL) $cell
+    set env(TILQA_CELLS) $folder
+    set env(TILQA_BUILD) $build
+    set code [catch {exec {*}$magic draw/build.tcl </dev/null 2>@1} output]
+    unset env(TILQA_CELLS) env(TILQA_BUILD)
+    if {$code || ![string match "*draw: wrote $cell*" $output]} {
+        error "cannot build $cell: [lrange [split $output \n] end-5 end]"
+    }
+    return [check::view [file join $build gds $cell.gds] [lef::read [file join $build lef $cell.lef]]]
+}
+
+# Reasons against one crossing, or "untried"
+proc reasons {result pin x y} {
+    foreach crossing [dict get $result figures crossings] {
+        if {[lrange $crossing 0 2] eq [list $pin $x $y]} {
+            return [lindex $crossing 3]
+        }
+    }
+    return untried
+}
+
+proc fake {mode} {
+    global magic cases
+    return [list [info nameofexecutable] [file join $cases fake_magic.tcl] $mode {*}$magic]
+}
+
+set inv [cell_view cells inv_1]
+set strap [cell_view $cases strap]
+set exact [cell_view $cases exact]
+set swapped [cell_view $cases swapped]
+set short [cell_view $cases short]
+
+# Hand count of inv_1 from cells/inv_1/inv_1.tcl
+#
+# A is li1 from x 0.145 to 0.405 and y 0.34 to 3.74, so it holds track x 0.23
+# at y 0.51 to 3.57 (j = 1 to 10), 10 crossings. The contact (0.145 to 0.315)
+# stays on A's li1, and each pad (x 0.045 to 0.415, 0.23 um tall) is
+# 0.155 um from the rails at j = 1 and 10 (met1.2 asks 0.14) with no other
+# met1 in the cell, so all 10 are free.
+# Y is li1 from x 1.005 to 1.24 and y 0.32 to 3.43, so it holds track x 1.15
+# at y 0.51 to 3.23 (j = 1 to 9), 9 crossings. The contact (1.065 to 1.235)
+# stays on Y's li1 and lands on its diffusion contacts, which is allowed, and
+# the pads again keep 0.155 um from the rails, so all 9 are free.
+# The sum is 10 + 9 = 19.
+test pins-inv-hand {inv_1 scores its hand-counted free crossings} -body {
+    set result [check::pins $inv]
+    set free [dict get $result figures free]
+    list [dict get $result status] [expr {[dict get $free A] + [dict get $free Y]}] $free
+} -result {pass 19 {A 10 Y 9}}
+
+# Pad areas around met1.6 (0.083 um^2) at the template's height of 0.23 um
+test pins-area-limit {a pad of 0.365 by 0.23 um leaves a free crossing free} -setup {
+    template::set_value access.pad_x 0.365 "smallest pad on the grid that meets met1.6"
+} -body {
+    reasons [check::pins $inv] A 0.23 1.87
+} -cleanup {
+    template::load
+} -result {}
+
+test pins-area-short {a pad of 0.36 by 0.23 um breaks met1.6} -setup {
+    template::set_value access.pad_x 0.36 "one grid step under met1.6"
+} -body {
+    set result [check::pins $inv]
+    list [dict get $result status] [reasons $result A 0.23 1.87] [dict get $result figures least]
+} -cleanup {
+    template::load
+} -result {fail met1.6 0}
+
+# A strap of VGND meets the pads of A at its three lowest crossings
+test pins-foreign-net {a pad that merges into another net's met1 blocks its crossing} -body {
+    set result [check::pins $strap]
+    list [reasons $result A 0.23 0.85] [reasons $result A 0.23 1.53] [dict get $result figures free]
+} -result {{{pad touches met1 of net VGND}} {} {A 7}}
+
+test pins-exact {a pin with exactly the required count passes} -body {
+    set result [check::pins $exact]
+    list [dict get $result status] [dict get $result figures free]
+} -result {pass {A 2 B 3}}
+
+test pins-short {a pin one crossing short fails and is named} -body {
+    set result [check::pins $short]
+    list [dict get $result status] [dict get $result figures free] [dict get $result text]
+} -match glob -result {fail {A 1 B 3} {A below 2 free crossings: *}}
+
+test pins-least-first {the least count is found on the first pin} -body {
+    set figures [dict get [check::pins $exact] figures]
+    list [dict get $figures least] [dict get $figures least_pin]
+} -result {2 A}
+
+test pins-least-second {the least count is found on the second pin} -body {
+    set figures [dict get [check::pins $swapped] figures]
+    list [dict get $figures least] [dict get $figures least_pin]
+} -result {2 B}
+
+# Inputs and runs that must give an error
+test pins-no-gds {a missing GDS is an error} -setup {
+    set copy [file join $scratch lost.gds]
+    file copy -force [dict get $inv gds] $copy
+    set view [check::view $copy [lef::read [file join $scratch build lef inv_1.lef]]]
+    file delete $copy
+} -body {
+    set result [check::pins $view]
+    list [dict get $result status] [dict get $result text]
+} -match glob -result {error {GDS * is missing}}
+
+test pins-no-magic {a missing Magic command is an error} -body {
+    set result [check::pins $inv [list no_such_magic -dnull]]
+    list [dict get $result status] [dict get $result text]
+} -match glob -result {error {Magic's tries could not be read: couldn't execute "no_such_magic"*}}
+
+test pins-no-done {output without DONE is an error} -body {
+    set result [check::pins $inv [fake no_done]]
+    list [dict get $result status] [dict get $result text]
+} -result {error {Magic's tries could not be read: no DONE line}}
+
+test pins-unparsed {a garbled result line is an error} -body {
+    set result [check::pins $inv [fake unparsed]]
+    list [dict get $result status] [dict get $result text]
+} -result {error {Magic's tries could not be read: unparsed line: RESULT pin A x 0.23 y 0.51 new_errors 0 ok}}
+
+test pins-dropped {a crossing without a line is an error} -body {
+    set result [check::pins $inv [fake dropped]]
+    list [dict get $result status] [dict get $result text]
+} -result {error {Magic's tries could not be read: no line for pin A at 0.23 0.51}}
+
+test pins-status {a non-zero exit is an error} -body {
+    set result [check::pins $inv [fake status]]
+    list [dict get $result status] [dict get $result text]
+} -match glob -result {error {Magic's tries could not be read: Magic exited with status 2*}}
+
+test pins-flood {a run past the line count is stopped and is an error} -body {
+    set result [check::pins $inv [fake flood]]
+    list [dict get $result status] [dict get $result text]
+} -match glob -result {error {Magic's tries could not be read: Magic printed more than * lines}}
+
+file delete -force [file join $scratch build]
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]
