@@ -5,10 +5,12 @@ source [file join [file dirname [file normalize [info script]]] checks.tcl]
 namespace eval pins {
     variable magic_script [file join [file dirname [file normalize [info script]]] pins_magic.tcl]
 
-    # DRC window around each access shape; every li1, mcon and met1 rule reaches less far
+    # Margin of the DRC window around each access shape, in um
+    # Every li1, mcon and met1 rule reaches less far.
     variable halo 0.5
 
-    # Magic prints about 40 lines of its own and 3 per try, so more means a runaway
+    # Limit on Magic's output lines
+    # A run prints about 40 lines of its own and 3 for each try, so far more means a runaway.
     variable line_allowance 1000
     variable lines_per_try 10
 
@@ -102,24 +104,28 @@ proc pins::joined {items i j} {
 }
 
 # Access shape at a crossing: contact, pad and DRC window, in database units
-#
-# A pad of an odd number of grid steps cannot be centred, so it extends one
-# half step further to the right or top.
 proc pins::shape {view x y} {
     set dbu [dict get $view dbu]
     set grid [check::to_db $dbu [template::get grid]]
-    set half_contact [expr {[check::to_db $dbu [techdata::get mcon.width]] / 2}]
+    set size [check::to_db $dbu [techdata::get mcon.width]]
     set pad_x [check::to_db $dbu [template::get access.pad_x]]
     set pad_y [check::to_db $dbu [template::get access.pad_y]]
-    set left [expr {$grid * ($pad_x / 2 / $grid)}]
-    set low [expr {$grid * ($pad_y / 2 / $grid)}]
-    set contact [list [expr {$x - $half_contact}] [expr {$y - $half_contact}] \
-        [expr {$x + $half_contact}] [expr {$y + $half_contact}]]
-    set pad [list [expr {$x - $left}] [expr {$y - $low}] [expr {$x - $left + $pad_x}] [expr {$y - $low + $pad_y}]]
+    set contact [box $x $y $size $size $grid]
+    set pad [box $x $y $pad_x $pad_y $grid]
     set halo [check::to_db $dbu $pins::halo]
     lassign [geom::bounds [list $contact $pad]] x1 y1 x2 y2
     set window [list [expr {$x1 - $halo}] [expr {$y1 - $halo}] [expr {$x2 + $halo}] [expr {$y2 + $halo}]]
     return [list $contact $pad $window]
+}
+
+# Rectangle centred on a point, on the grid
+#
+# A side of an odd number of grid steps cannot be centred, so the rectangle
+# is placed half a step towards the right or the top.
+proc pins::box {x y width height grid} {
+    set x1 [expr {$x - $grid * ($width / 2 / $grid)}]
+    set y1 [expr {$y - $grid * ($height / 2 / $grid)}]
+    return [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $height}]]
 }
 
 # Shorts of an access shape to other nets, as reasons
@@ -187,8 +193,11 @@ proc pins::run_magic {command script limit} {
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set tail [join [lrange $lines end-4 end] " | "]
-            error "Magic exited with status [lindex $code 2]: $tail"
+            set said [lsearch -inline -glob $lines ERROR:*]
+            if {$said eq ""} {
+                set said [join [lrange $lines end-4 end] " | "]
+            }
+            error "Magic exited with status [lindex $code 2]: $said"
         }
         error "Magic failed: $message"
     }
