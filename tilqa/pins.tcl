@@ -259,8 +259,10 @@ proc pins::parse {lines tries dbu} {
 proc check::pins {view {magic_command ""}} {
     set cell [dict get $view name]
     set result [pins::judge $view $magic_command]
-    puts $pins::log "pins: $cell: [dict get $result status], [dict get $result text]"
-    flush $pins::log
+    if {$pins::log ne ""} {
+        puts $pins::log "pins: $cell: [dict get $result status], [dict get $result text]"
+        flush $pins::log
+    }
     return $result
 }
 

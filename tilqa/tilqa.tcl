@@ -77,6 +77,9 @@ proc tilqa::check {words} {
     uplevel #0 [list source [file join $here checks.tcl]]
     uplevel #0 [list source [file join $here pins.tcl]]
 
+    # Print each result once, from here
+    set ::pins::log ""
+
     set only [split [dict get $options only] ,]
     foreach name $only {
         if {$name ni $allChecks} {
