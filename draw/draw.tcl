@@ -188,14 +188,55 @@ proc draw::polycontact {x y} {
     rect li1 [expr {$x - $half}] [expr {$y - $half - $overhang}] [expr {$x + $half}] [expr {$y + $half + $overhang}]
 }
 
-# Label a signal pin on li1
+# Draw a signal pin on li1 and label it on a track crossing
+#
+# Magic writes a label's text at the centre of its box, so the box is centred
+# on the crossing nearest the pin's centre (ties to the lower y, then the lower
+# x). A crossing on the pin's outline leaves no room for a box and does not count.
 proc draw::pin {name direction x1 y1 x2 y2} {
     variable pins
+    variable sites
     if {$direction ni {input output inout}} {
         fail "pin $name: unknown direction '$direction'"
     }
     rect li1 $x1 $y1 $x2 $y2
-    set_box $x1 $y1 $x2 $y2
+
+    # Work in internal units, doubled so that the centre stays whole
+    set left [units $x1]
+    set bottom [units $y1]
+    set right [units $x2]
+    set top [units $y2]
+    set centre_x [expr {$left + $right}]
+    set centre_y [expr {$bottom + $top}]
+
+    # Find the nearest crossing inside the pin
+    set best {}
+    foreach y [template::tracks_y] {
+        set track_y [units $y]
+        if {$track_y <= $bottom || $track_y >= $top} {
+            continue
+        }
+        foreach x [template::tracks_x $sites] {
+            set track_x [units $x]
+            if {$track_x <= $left || $track_x >= $right} {
+                continue
+            }
+            set distance [expr {(2 * $track_x - $centre_x) ** 2 + (2 * $track_y - $centre_y) ** 2}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $track_x $track_y]
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "pin $name: no track crossing inside $x1 $y1 $x2 $y2"
+    }
+
+    # Label the largest box centred on it
+    lassign $best distance track_x track_y
+    set half_x [expr {min($track_x - $left, $right - $track_x)}]
+    set half_y [expr {min($track_y - $bottom, $top - $track_y)}]
+    box values [expr {$track_x - $half_x}] [expr {$track_y - $half_y}] \
+        [expr {$track_x + $half_x}] [expr {$track_y + $half_y}]
     label $name c locali
     lappend pins [list $name $direction signal]
 }

@@ -39,7 +39,9 @@ draw::rect li1 0.175 1.665 0.98 1.835
 
 # Contact the output drains and step X past the gate contact
 # X crosses between the strips 0.085 um right of its contact column, so that it keeps li.3
-# (0.17 um) to the ab gate contact.
+# (0.17 um) to the ab gate contact. That step holds no track crossing, so the pin is
+# labelled on the p-side contact column.
 draw::contacts ndc 1.15 0.745 1.395
 draw::contacts pdc 1.15 2.185 3.05
-draw::pin X output 1.15 1.235 1.32 2.28
+draw::rect li1 1.15 1.235 1.32 2.28
+draw::pin X output 1.065 2.11 1.235 3.12
