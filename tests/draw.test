@@ -26,6 +26,34 @@ proc build {folder cell} {
     return [list $code $errors]
 }
 
+# Read each li1 label of a GDS and the pin box under it, in um
+set reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+boxes = [shape.dbox for shape in top.shapes(layout.find_layer(67, 16)).each() if shape.is_box()]
+for shape in top.shapes(layout.find_layer(67, 5)).each():
+    if not shape.is_text():
+        continue
+    text = shape.dtext
+    found = [box for box in boxes if box.contains(db.DPoint(text.x, text.y))]
+    if len(found) != 1:
+        sys.exit("label %s lies in %d pin boxes" % (text.string, len(found)))
+    box = found[0]
+    values = [text.x, text.y, box.left, box.bottom, box.right, box.top]
+    print(text.string, " ".join("%g" % round(value, 3) for value in values))
+}
+
+proc labels {gds} {
+    global env reader
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    puts "reading labels of [file tail $gds]"
+    set lines [split [string trim [exec $python -c $reader $gds 2>@1]] \n]
+    return [lsort $lines]
+}
+
 test draw-inv {a finished cell builds} -body {
     lassign [build cells inv_1] code errors
     list $code $errors [file exists [file join $scratch build gds inv_1.gds]]
@@ -58,6 +86,24 @@ test draw-bad-class {an unknown cell class stops the script} -body {
 test draw-bad-direction {a pin of no known direction stops the script} -body {
     build tests/cases/draw bad_direction
 } -result {1 {{ERROR: tests/cases/draw/bad_direction/bad_direction.tcl: draw: bad_direction.tcl: pin A: unknown direction 'sideways'}}}
+
+test draw-pin-between-tracks {a pin over no track crossing stops the script with its name} -body {
+    build tests/cases/draw pin_between_tracks
+} -result {1 {{ERROR: tests/cases/draw/pin_between_tracks/pin_between_tracks.tcl: draw: pin_between_tracks.tcl: pin A: no track crossing inside 0.145 0.55 0.315 0.80}}}
+
+test draw-pin-on-outline {a crossing on the pin's outline does not count} -body {
+    build tests/cases/draw pin_on_outline
+} -result {1 {{ERROR: tests/cases/draw/pin_on_outline/pin_on_outline.tcl: draw: pin_on_outline.tcl: pin A: no track crossing inside 0.145 0.51 0.315 0.84}}}
+
+test draw-inv-labels {inv_1's labels sit on crossings, A on the lower of two equally near} -body {
+    lassign [build cells inv_1] code errors
+    list $code $errors [labels [file join $scratch build gds inv_1.gds]]
+} -result {0 {} {{A 0.23 1.87 0.145 0.34 0.315 3.4} {Y 1.15 1.87 1.06 0.32 1.24 3.42}}}
+
+test draw-pin-labels {each label box is centred on the nearest crossing and fits the pin} -body {
+    lassign [build tests/cases/draw pin_labels] code errors
+    list $code $errors [labels [file join $scratch build gds pin_labels.gds]]
+} -result {0 {} {{A 0.23 0.51 0.145 0.425 0.315 0.595} {B 0.23 1.53 0.145 1.425 0.315 1.635} {C 0.69 2.21 0.565 2.125 0.815 2.295} {D 0.69 3.23 0.605 3.225 0.775 3.235}}}
 
 test draw-missing {a cell with no script fails} -body {
     build tests/cases/draw no_such_cell

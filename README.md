@@ -151,7 +151,7 @@ the project writes are in `tests/cases/`.
 |---|---|
 | `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
-| `tests/draw.test` | layout scripts that must stop with an error naming the script |
+| `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
