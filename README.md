@@ -145,7 +145,8 @@ listed in one table at the top of the script, and a new cell needs only its row.
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
-the project writes are in `tests/cases/`.
+the project writes are in `tests/cases/`. The planted flaws that the sign-off's faults check
+plants are in `tests/faults/`, whose README lists each limit and the check that must catch it.
 
 | file | covers |
 |---|---|
