@@ -50,3 +50,18 @@ between two measured runs, or a run of its own, as the last column says.
 `no_corners`, so the corner bench runs twice with the same figures. That doubles its 0.40
 CPU-minutes. Splitting the processes between the two calls would save it, but `signoff`'s table
 would then label the sf figures with its own tt corner, so both calls run every process.
+
+## Row-check faults
+
+The faults check grew by four entries (`grid_offgrid`, `grid_width`, `lef_pin` and
+`edges_keepout`) and the clean drc, lef and abutment runs that they need. The figures below are
+`signoff run signoff/tilqa.toml --only faults` with and without those entries, each on 2 cores
+(`taskset`) of this machine.
+
+| entries | CPU-min | wall, 2 cores | wall, 4 cores |
+|---|---|---|---|
+| `celem2k_old_keeper` only | 3.13 | 104.5 s | 93.6 s |
+| with the four row-check faults | 4.06 | 186.7 s | 206.9 s |
+
+The added runs cost 0.93 CPU-minutes, but the wall time grows by about 80 s, because the clean
+spec run took 131 s beside them instead of 69 s alone (145 s against 56 s on 4 cores).
