@@ -55,8 +55,9 @@ would then label the sf figures with its own tt corner, so both calls run every 
 
 The faults check grew by four entries (`grid_offgrid`, `grid_width`, `lef_pin` and
 `edges_keepout`) and the clean drc, lef and abutment runs that they need. The figures below are
-`signoff run signoff/tilqa.toml --only faults` with and without those entries, each on 2 cores
-(`taskset`) of this machine.
+`signoff run signoff/tilqa.toml --only faults` with and without those entries, on 2 and on 4
+cores of this machine (`taskset`). CPU time is from the 2-core runs, which ran at the same time on
+separate cores.
 
 | entries | CPU-min | wall, 2 cores | wall, 4 cores |
 |---|---|---|---|
