@@ -196,13 +196,14 @@ listed in one table at the top of the script, and a new cell needs only its row.
 ## Tests
 
 Unit tests use tcltest and live in `tests/`, and `tclsh tests/all.tcl` runs them all. Inputs that
-the project writes are in `tests/cases/`.
+the project writes are in `tests/cases/`. The planted flaws that the sign-off's faults check
+plants are in `tests/faults/`, whose README lists each limit and the check that must catch it.
 
 | file | covers |
 |---|---|
 | `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
-| `tests/draw.test` | layout scripts that must stop with an error naming the script |
+| `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
