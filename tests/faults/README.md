@@ -12,14 +12,16 @@ passes on a clean copy.
 | `grid_offgrid` | `grid_offgrid.py` | vertices on the 0.005 um manufacturing grid | one poly vertex of inv_1's GDS 0.001 um (one database unit) off the grid | `drc:inv_1` (rule x.1b, `poly_OFFGRID`) |
 | `grid_width` | `grid_width.patch` | width a whole number of 0.46 um sites | inv_1 1.385 um wide, 0.005 um over 3 sites | `lef:inv_1/size` |
 | `lef_pin` | `lef_pin.patch` | every LEF pin on its own net's metal | the RECT of inv_1's A moved 0.005 um | `lef:inv_1/pins` |
-| `edges_keepout` | `edges_keepout.patch` | li1 at least 0.085 um (half of li.3) from a side edge | A's li1 0.080 um from inv_1's left edge | `abutment`, and Tilqa's edges check |
+| `edges_keepout`, `edges_keepout_tilqa` | `edges_keepout.patch` | li1 at least 0.085 um (half of li.3) from a side edge | A's li1 0.080 um from inv_1's left edge | `abutment`, and Tilqa's edges check |
 | `wells_overhang` | `wells_overhang.patch` | n-well exactly 0.19 um past each side edge | 0.185 um past inv_1's right edge | Tilqa's wells check |
 | `pins_access` | `pins_access.patch` | 2 free track crossings for every signal pin | A left with 1, at x 0.23 and y 1.87 um | Tilqa's pins check |
+| `taps_pitch` | `taps_pitch.patch` | every diffusion within 15.0 um (LU.2, LU.3) of a tap contact centre | taps 66 sites apart instead of 65, so diffusion halfway between them is 15.18 um away | Tilqa's taps check |
 | `celem2k_old_keeper` | `celem2k_old_keeper.patch` | Y fall within 1.0 ns at every process corner | the first keeper, nfet L 0.69 um | `spec:celem2k_corners_y_fall` |
 
-The flaws for Tilqa's own checks get their entries together with those checks, and the tap-pitch
-flaw will patch `tilqa/template.tcl`. The sign-off alone does not catch `wells_overhang` or
-`pins_access`: its drc, lvs, lef and abutment checks all pass on both.
+An entry for one of Tilqa's own checks runs `tclsh tilqa/tilqa.tcl check --only CHECK` on the
+copy, which must pass on the clean copy and fail on the flawed one with the line the entry names
+(for example `FAIL wells inv_1`). The sign-off alone does not catch `wells_overhang` or
+`pins_access`, because its drc, lvs, lef and abutment checks all pass on both.
 
 ## Build steps
 
