@@ -218,6 +218,28 @@ proc report::write {tilqa signoff out run} {
         lappend lines "Checks that failed or could not run:" "" {*}$problems ""
     }
 
+    # Free crossings of each signal pin
+    set access {}
+    foreach result [dict get $tilqa results] {
+        if {[dict get $result check] ne "pins" || ![dict exists $result figures free]} continue
+        set figures [dict get $result figures]
+        set tried [dict create]
+        if {[dict exists $figures crossings]} {
+            foreach crossing [dict get $figures crossings] {
+                dict incr tried [lindex $crossing 0]
+            }
+        }
+        dict for {pin free} [dict get $figures free] {
+            set count [expr {[dict exists $tried $pin] ? [dict get $tried $pin] : "?"}]
+            lappend access "| [dict get $result cell] | $pin | $free | $count | [dict get $figures required] |"
+        }
+    }
+    if {[llength $access]} {
+        lappend lines "## Pin access" ""
+        lappend lines "| cell | pin | free crossings | crossings tried | required |" "|---|---|---|---|---|"
+        lappend lines {*}$access ""
+    }
+
     # What did not run
     lappend lines "## What did not run" ""
     set missing {}
