@@ -140,6 +140,8 @@ proc report::write {tilqa signoff out run} {
     # Row checks
     set faults [dict get $signoff checks faults items]
     lappend lines "## Row checks" ""
+    lappend lines "The sign-off's faults check plants each flaw in a copy of the project and counts it\
+        caught only when the check it names passes on the clean copy and fails on the flawed one." ""
     lappend lines "| row check | sign-off part | Tilqa part | planted flaw | result of the flaw |"
     lappend lines "|---|---|---|---|---|"
     set placed {}
@@ -159,7 +161,8 @@ proc report::write {tilqa signoff out run} {
             foreach prefix $prefixes {
                 if {[string match $prefix* $name]} {
                     lappend flaws $name
-                    lappend caught "[dict get $fault status]: [dict get $fault text]"
+                    set verdict [expr {[dict get $fault status] eq "pass" ? "caught" : "not caught"}]
+                    lappend caught "$verdict ([dict get $fault text])"
                     lappend placed $name
                 }
             }
@@ -174,7 +177,8 @@ proc report::write {tilqa signoff out run} {
     if {[llength $others]} {
         lappend lines "Other planted faults of this run:" ""
         foreach fault $others {
-            lappend lines "- [dict get $fault name] ([dict get $fault status]): [dict get $fault text]"
+            set verdict [expr {[dict get $fault status] eq "pass" ? "caught" : "not caught"}]
+            lappend lines "- [dict get $fault name], $verdict: [dict get $fault text]"
         }
         lappend lines ""
     }
