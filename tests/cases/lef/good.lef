@@ -21,7 +21,7 @@ MACRO inv_1
     BY 4.080 ;
   SYMMETRY X Y ;
   SITE tilqa12t ;
-  PROPERTY drawn "by hand" ;
+  PROPERTY source "script # one" ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

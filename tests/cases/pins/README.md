@@ -4,7 +4,7 @@ Inputs for `tests/pins.test`. Each folder holds a layout script that `draw/build
 
 | case | layout | expected |
 |---|---|---|
-| `inv_1` at the template's pad | the library cell | pass, A 10 and Y 9 free, 19 in all as counted by hand |
+| `inv_1` at the template's pad | the library cell | pass, A 10 and Y 9 free, 19 in all, as the hand count in `tests/pins.test` gives |
 | `inv_1` with a 0.365 by 0.23 um pad | the library cell | the crossing of A at (0.23, 1.87) is free (0.08395 um², just over met1.6) |
 | `inv_1` with a 0.36 by 0.23 um pad | the library cell | fail, every crossing blocked by met1.6 (0.0828 um²) |
 | `strap` | A on track x 0.23, and a VGND strap on met1 from the rail up to y 1.20 | pass, A 7 of 10 free. The crossings at y 0.51 and 0.85 are blocked only because the pad touches met1 of net VGND, which Magic's DRC does not see. The crossing at y 1.19 also breaks met1.1. |
