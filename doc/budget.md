@@ -13,9 +13,10 @@ system time of the command and all its children, from `/usr/bin/time`.
 | schematics, layouts, LEF | `make -j$(nproc) views` | 4, with extraction | 0.14 | 1.2 s | 4.8 s |
 | extraction | `make extracted` | | 0.16 | 2.6 s | 4.3 s |
 | characterisation, 5 cells at tt and ss | `make characterise` | 25 | 5.47 | 57.3 s | 165.6 s |
-| unit tests | `tclsh tests/all.tcl` | 3 | 0.32 | 18.8 s | 18.4 s |
+| unit tests | `tclsh tests/all.tcl` | 3, with Tilqa's checks | 1.08 | 64.7 s | not measured |
+| Tilqa's checks | `tclsh tilqa/tilqa.tcl check` | | 0.20 | 12.3 s | 12.3 s |
 | `signoff run`, whole | `signoff run signoff/tilqa.toml` | 28 | 4.32 | 79.6 s | 130.5 s |
-| CI, all of the above | `HOME= bash .ci/run` | 88 | 8.05 | 123 s | 290 s |
+| CI, all of the above | `HOME= bash .ci/run` | 89 | 11.06 | 232 s | 410 s |
 
 The 2-core column was run with `taskset -c 0,1` in front of each command, so that `nproc`,
 `make -j` and the characteriser's job count see 2 cores. The unit tests run one file at a time
@@ -66,3 +67,28 @@ separate cores.
 
 The added runs cost 0.93 CPU-minutes, but the wall time grows by about 80 s, because the clean
 spec run took 131 s beside them instead of 69 s alone (145 s against 56 s on 4 cores).
+
+The unit-test and Tilqa rows and the CI row were measured again when Tilqa's own checks, the
+report and seven more planted faults landed; the other rows are from the characterisation
+issue. The CI run on 2 cores took 11.6 CPU-minutes, and on 8 cores 11.06. In it the sign-off's
+faults check, with its nine entries, took 55 s on 8 cores and 57 s on 2.
+
+## Tilqa's own checks
+
+`tclsh tilqa/tilqa.tcl check` on the whole library (8 cells) took 12.3 s of wall time and 0.20
+CPU-minutes on this machine, in two runs of 12.3 and 12.6 s, and 12.3 s on 2 cores. Almost all
+of it is the pins check, which starts Magic once for each cell with signal pins and tries the
+access shape on 70 crossings. The wells, edges, grid and taps checks together take 0.3 s in
+tclsh. `signoff run signoff/tilqa.toml --only abutment` on the same cells took 10.4 and 11.6 s
+(0.23 CPU-minutes), and 10.2 s on 2 cores.
+
+| command | wall, 8 cores | wall, 2 cores | CPU-min |
+|---|---|---|---|
+| `tclsh tilqa/tilqa.tcl check` | 12.3 s | 12.3 s | 0.20 |
+| `signoff run signoff/tilqa.toml --only abutment` | 10.4 s | 10.2 s | 0.23 |
+| ratio | 1.2 | 1.2 | 0.87 |
+
+Tilqa's check runs its Magic jobs one after another, so it gains nothing from more cores. The
+unit tests grew to 485 cases with the readers, checks, pins and report tests, and took 64.7 s
+and 1.08 CPU-minutes (`tclsh tests/all.tcl`), of which the pins tests take about 27 s. The
+Tilqa check and the unit tests together stay within their budget of 3 CPU-minutes.
