@@ -119,8 +119,8 @@ test report-writes {the report gives each row check, flaw and coverage} -body {
         [lsearch -inline -glob $lines "| inv_1 | A *"] \
         [lsearch -inline -glob $lines "- Sign-off routed*"]
 } -result [list 0 \
-    {| wells and taps | drc: pass, 2 of 2 items passed<br>routed: open, 0 of 1 items passed | wells: fail, 1 of 2 cells passed<br>taps: pass, 2 of 2 cells passed | wells_overhang | caught (caught by the command: FAIL wells inv_1) |} \
-    {| LEF against layout | lef: fail, 0 of 1 items passed | none | lef_pin | not caught (not caught: lef passed) |} \
+    {| wells and taps | drc: pass, 2 of 2 items passed<br>routed: open, 0 of 1 items passed | wells: fail, 1 of 2 cells passed<br>taps: pass, 2 of 2 cells passed | wells_overhang | caught by the command: FAIL wells inv_1 |} \
+    {| LEF against layout | lef: fail, 0 of 1 items passed | none | lef_pin | not caught, lef passed |} \
     {The abutment check laid 9 side-by-side junctions. The library's 2 row cells, each either way round, give 16 ordered pairs, which are 10 distinct junctions, because a pair seen mirrored is the same junction.} \
     {1 distinct junction was not laid.} \
     {| tap_1 | fail | pass | not run |} \

@@ -116,6 +116,18 @@ proc report::junctions {signoff cells} {
     return [list $laid $ordered $distinct]
 }
 
+# Whether a planted flaw was caught, in the sign-off's own words
+proc report::caught {fault} {
+    set text [dict get $fault text]
+    if {[dict get $fault status] ne "pass"} {
+        return "not caught, $text"
+    }
+    if {[string match caught* $text]} {
+        return $text
+    }
+    return "caught, $text"
+}
+
 proc report::cell_row {tilqa cell checks} {
     set row [list $cell]
     foreach name $checks {
@@ -161,8 +173,7 @@ proc report::write {tilqa signoff out run} {
             foreach prefix $prefixes {
                 if {[string match $prefix* $name]} {
                     lappend flaws $name
-                    set verdict [expr {[dict get $fault status] eq "pass" ? "caught" : "not caught"}]
-                    lappend caught "$verdict ([dict get $fault text])"
+                    lappend caught [caught $fault]
                     lappend placed $name
                 }
             }
@@ -177,8 +188,7 @@ proc report::write {tilqa signoff out run} {
     if {[llength $others]} {
         lappend lines "Other planted faults of this run:" ""
         foreach fault $others {
-            set verdict [expr {[dict get $fault status] eq "pass" ? "caught" : "not caught"}]
-            lappend lines "- [dict get $fault name], $verdict: [dict get $fault text]"
+            lappend lines "- [dict get $fault name]: [caught $fault]"
         }
         lappend lines ""
     }
