@@ -32,7 +32,7 @@ proc make_view {name class sites} {
             [expr {$width + $over}] [expr {round($y2 * 1000)}]]
     }
     return [dict create name $name class $class sites $sites dbu $dbu width $width height 4080 \
-        layers $layers labels {} metal_labels {} pins {} gds none]
+        layers $layers present {68/20 67/20 64/20 93/44 94/20} labels {} metal_labels {} pins {} gds none]
 }
 
 proc add {view layer args} {
@@ -130,6 +130,12 @@ test edges-outside {poly outside the cell fails} -body {
 test edges-tap-diffusion {tap diffusion counts as diffusion} -body {
     status [check::edges [add [make_view cell logic 3] tap {130 500 300 900}]]
 } -result fail
+
+test edges-unknown-layer {shapes on a layer the check does not judge fail} -body {
+    set view [make_view cell logic 3]
+    dict lappend view present 69/20
+    dict get [check::edges $view] text
+} -result {shapes on GDS layer 69/20, which the edges check does not judge}
 
 test edges-rail-short {a met1 rail ending 0.005 um short fails} -body {
     set view [make_view cell logic 3]

@@ -42,6 +42,8 @@ set known {
     gds.nwell 64/20 gds.diff 65/20 gds.tap 65/44 gds.psdm 94/20 gds.nsdm 93/44 gds.poly 66/20
     gds.licon 66/44 gds.npc 95/20 gds.li1 67/20 gds.li1.label 67/5 gds.li1.pin 67/16
     gds.mcon 67/44 gds.met1 68/20 gds.met1.label 68/5 gds.marker 81/4 gds.boundary 235/4
+    gds.met1.pin 68/16 gds.nwell.label 64/5 gds.nwell.pin 64/16 gds.pwell.label 64/59
+    gds.pwell.pin 122/16
 }
 
 # Compare key and value pairs, numbers to 1e-9
@@ -251,6 +253,11 @@ set moves {
     gds.met1.label {68 5} {68 6} 68/6
     gds.marker {81 4} {81 3} 81/3
     gds.boundary {235 4} {235 5} 235/5
+    gds.met1.pin {68 16} {68 17} 68/17
+    gds.nwell.label {64 5} {64 6} 64/6
+    gds.nwell.pin {64 16} {64 17} 64/17
+    gds.pwell.label {64 59} {64 58} 64/58
+    gds.pwell.pin {122 16} {122 17} 122/17
 }
 foreach {key old new value} $moves {
     test techdata-move-$key "$key moved to $value is read from the file" -body {

@@ -42,12 +42,13 @@ proc check::view {gds_path macros} {
             dict set layers $layer [gds::rects $flat [techdata::get $key]]
         }
     }
+    set present [lsort -unique [lmap shape [dict get $flat shapes] {lindex $shape 0}]]
     set labels [gds::texts $flat [techdata::get gds.li1.label]]
     set metal_labels [gds::texts $flat [techdata::get gds.met1.label]]
     return [dict create name $name class $class sites $sites dbu $dbu \
         width [to_db $dbu $width] height [to_db $dbu $height] \
-        layers $layers labels $labels metal_labels $metal_labels pins [dict get $macro pins] \
-        gds $gds_path]
+        layers $layers present $present labels $labels metal_labels $metal_labels \
+        pins [dict get $macro pins] gds $gds_path]
 }
 
 proc check::to_db {dbu um} {
@@ -184,6 +185,19 @@ proc check::edges {view} {
             }
         }
     }
+    # Refuse shapes on a layer this check does not judge
+    set known {}
+    foreach key [techdata::keys] {
+        if {[string match gds.* $key]} {
+            lappend known [techdata::get $key]
+        }
+    }
+    foreach layer [dict get $view present] {
+        if {$layer ni $known} {
+            lappend problems "shapes on GDS layer $layer, which the edges check does not judge"
+        }
+    }
+
     set cell [dict get $view name]
     set figures {}
     set text "no shape within its keep-out of a side edge, rails as profiled"

@@ -11,6 +11,13 @@ namespace eval report {
         {pin access} {} {pins} {pins_}
         {LEF against layout} {lef} {} {lef_}
     }
+
+    # What Tilqa's own checks leave to other checks
+    variable limits {
+        "Tilqa's wells and edges checks judge the side edges only; the top and bottom edges meet their mirror images in the abutment check's rows above and below."
+        "Tilqa's taps check judges one row with taps at the template's pitch; taps staggered between rows and the end caps are judged only by the sign-off's routed check."
+        "Tilqa's pins check places the access shape in the top cell only, and a new DRC error lying wholly under an existing error of the same rule is not counted."
+    }
 }
 
 proc report::fail {message} {
@@ -257,6 +264,10 @@ proc report::write {tilqa signoff out run} {
     # What did not run
     lappend lines "## What did not run" ""
     set missing {}
+    variable limits
+    foreach limit $limits {
+        lappend missing "- $limit"
+    }
     foreach name [dict get $tilqa not_run] {
         lappend missing "- Tilqa's $name check was left out of this run."
     }

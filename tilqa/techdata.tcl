@@ -25,7 +25,8 @@ namespace eval techdata {
     variable gdsLayers {
         nwell NWELL  diff DIFF  tap TAP  psdm PSDM  nsdm NSDM  poly POLY  licon CONT  npc NPC
         li1 LI  li1.label LITXT  li1.pin LIPIN  mcon MCON  met1 MET1  met1.label MET1TXT
-        marker STDCELL  boundary BOUND
+        met1.pin MET1PIN  nwell.label WELLTXT  nwell.pin WELLPIN  pwell.label SUBTXT
+        pwell.pin SUBPIN  marker STDCELL  boundary BOUND
     }
 
     # Cut layers, whose WIDTH alone is read
