@@ -13,5 +13,6 @@ These files stand in for Tilqa's results and the sign-off's report.json in `test
 | `bad_status.json` | Tilqa results | refused, a status other than pass, fail or error |
 | `signoff.json` given as the results | Tilqa results | refused, no `cells` section |
 
-Not covered: a sign-off report from a run with `--only`, where checks the report names are
-missing (it then says "not run" for them), and figures of a pins result that are not a list.
+A sign-off report from a run with `--only` lacks some of the drc, lef, abutment and faults
+checks, and is refused like `no_faults.json`. Not covered: figures of a pins result that are
+not a list.
