@@ -8,7 +8,8 @@ schematic, a Magic Tcl layout script on the shared template, and a Verilog model
 ## Setting up
 
 You need a machine with the SKY130 PDK under `$PDK_ROOT` (sky130A) and these tools on the path:
-Magic, Netgen, KLayout, xschem, ngspice, Tcl 8.6 and GNU make. The project also needs `signoff`,
+Magic, Netgen, KLayout, xschem, ngspice, Tcl 8.6 and GNU make. `PYTHON_EXE` must name a Python
+with KLayout's `klayout` module, which the GDS tests and the off-grid flaw use. The project also needs `signoff`,
 the installed sign-off command, which judges the library from outside. Its last line is the
 verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
@@ -210,5 +211,6 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/gds.test` | the GDS reader against KLayout's own flattening, and every file it must refuse |
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
 | `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
+| `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
 | `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
