@@ -27,30 +27,26 @@ proc build {folder cell} {
 }
 
 # Read each li1 label of a GDS and the pin box under it, in um
-set reader {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-boxes = [shape.dbox for shape in top.shapes(layout.find_layer(67, 16)).each() if shape.is_box()]
-for shape in top.shapes(layout.find_layer(67, 5)).each():
-    if not shape.is_text():
-        continue
-    text = shape.dtext
-    found = [box for box in boxes if box.contains(db.DPoint(text.x, text.y))]
-    if len(found) != 1:
-        sys.exit("label %s lies in %d pin boxes" % (text.string, len(found)))
-    box = found[0]
-    values = [text.x, text.y, box.left, box.bottom, box.right, box.top]
-    print(text.string, " ".join("%g" % round(value, 3) for value in values))
-}
+source tilqa/template.tcl
+template::load
+source tilqa/gds.tcl
+source tilqa/geom.tcl
 
 proc labels {gds} {
-    global env reader
-    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
     puts "reading labels of [file tail $gds]"
-    set lines [split [string trim [exec $python -c $reader $gds 2>@1]] \n]
+    set flat [gds::load $gds]
+    set dbu [dict get $flat dbu]
+    set boxes [gds::rects $flat [techdata::get gds.li1.pin]]
+    set lines {}
+    foreach label [gds::texts $flat [techdata::get gds.li1.label]] {
+        lassign $label x y text
+        set found [lmap box $boxes {expr {[geom::inside $box $x $y] ? [list $box] : [continue]}}]
+        if {[llength $found] != 1} {
+            error "label $text lies in [llength $found] pin boxes"
+        }
+        set values [list $x $y {*}[lindex $found 0 0]]
+        lappend lines "$text [join [lmap value $values {format %g [expr {round($value * $dbu * 1000) / 1000.0}]}]]"
+    }
     return [lsort $lines]
 }
 
