@@ -132,26 +132,20 @@ proc tilqa::check {words} {
             }
         }
         set logic [lmap view $views {expr {[dict get $view class] eq "tap" ? [continue] : $view}}]
-        if {$tap eq "" && [catch {
-            lassign [dict get $options tap] tap_gds tap_lef
-            set tap [check::view $tap_gds [lef::read $tap_lef]]
-        } message]} {
-            foreach view $logic {
-                set result [check::result taps [dict get $view name] error "no tap cell to judge against: $message"]
-                say $result
-                lappend results $result
+        if {[catch {
+            if {$tap eq ""} {
+                lassign [dict get $options tap] tap_gds tap_lef
+                if {[catch {check::view $tap_gds [lef::read $tap_lef]} tap]} {
+                    error "no tap cell to judge against: $tap"
+                }
             }
-        } elseif {[catch {check::taps $tap $logic} found]} {
-            foreach view $logic {
-                set result [check::result taps [dict get $view name] error $found]
-                say $result
-                lappend results $result
-            }
-        } else {
-            foreach result $found {
-                say $result
-                lappend results $result
-            }
+            check::taps $tap $logic
+        } found]} {
+            set found [lmap view $logic {check::result taps [dict get $view name] error $found}]
+        }
+        foreach result $found {
+            say $result
+            lappend results $result
         }
     }
 
