@@ -375,27 +375,3 @@ proc pins::judge {view magic_command} {
     }
     return [check::result pins $cell pass $text $figures]
 }
-
-# Check cells from the build folder: tclsh tilqa/pins.tcl ?-template FILE? CELL...
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set template_file tilqa/template.tcl
-    if {[lindex $argv 0] eq "-template"} {
-        set template_file [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-    }
-    source $template_file
-    template::load
-    set status 0
-    foreach cell $argv {
-        set gds [file join build gds $cell.gds]
-        if {[catch {check::view $gds [lef::read [file join build lef $cell.lef]]} view]} {
-            puts "pins: $cell: error, $view"
-            set status 1
-            continue
-        }
-        if {[dict get [check::pins $view] status] ne "pass"} {
-            set status 1
-        }
-    }
-    exit $status
-}
