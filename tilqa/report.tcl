@@ -138,10 +138,13 @@ proc report::caught {fault} {
 proc report::cell_row {tilqa cell checks} {
     set row [list $cell]
     foreach name $checks {
-        set found [lsearch -all -inline -index 3 -exact \
-            [lmap result [dict get $tilqa results] {list [dict get $result check] [dict get $result status] x [dict get $result cell]}] $cell]
-        set status [lsearch -inline -index 0 -exact $found $name]
-        lappend row [expr {$status eq "" ? "not run" : [lindex $status 1]}]
+        set status "not run"
+        foreach result [dict get $tilqa results] {
+            if {[dict get $result cell] eq $cell && [dict get $result check] eq $name} {
+                set status [dict get $result status]
+            }
+        }
+        lappend row $status
     }
     return "| [join $row { | }] |"
 }
