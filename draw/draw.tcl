@@ -140,11 +140,44 @@ proc draw::begin {name site_count class_name} {
     }
 }
 
-# Add a mask hint rectangle
+# Collect a mask hint rectangle, written by draw::end
 proc draw::hint {name x1 y1 x2 y2} {
     variable hints
     lappend hints($name) [units $x1] [units $y1] [units $x2] [units $y2]
-    property MASKHINTS_$name $hints($name)
+}
+
+# Add the collected mask hints to a saved cell file
+#
+# Magic 8.3.629's property command reads uninitialised memory when it parses
+# a MASKHINTS_ value, and then keeps only some of its rectangles, depending on
+# the environment. Its .mag reader parses the same text correctly, so the
+# hints are written into the file and the cell is read back from it.
+proc draw::write_hints {path} {
+    variable hints
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach name [lsort [array names hints]] {
+        lappend lines "string MASKHINTS_$name $hints($name)"
+    }
+    set kept {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match "string MASKHINTS_*" $line]} continue
+        if {$line eq "<< end >>"} {
+            if {[string first "<< properties >>" $text] < 0} {
+                lappend kept "<< properties >>"
+            }
+            lappend kept {*}$lines
+        }
+        lappend kept $line
+    }
+    if {[lindex $kept end] ne "<< end >>"} {
+        fail "saved file $path has no end line"
+    }
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
 }
 
 # Column of diffusion or tap contacts centred on x, with li1 over them
@@ -280,13 +313,18 @@ proc draw::end {{outdir build}} {
     foreach folder {mag gds lef} {
         file mkdir [file join $outdir $folder]
     }
-    gds write [file join $outdir gds $cell.gds]
-    lef write [file join $outdir lef $cell.lef]
 
-    # Save from inside the folder, because a path given to save renames the cell
+    # Save and read back from inside the folder, because a path given to
+    # save renames the cell, and flush reads the file where save put it
     set here [pwd]
     cd [file join $outdir mag]
     save $cell
+    write_hints $cell.mag
+    flush $cell
     cd $here
+    select top cell
+
+    gds write [file join $outdir gds $cell.gds]
+    lef write [file join $outdir lef $cell.lef]
     puts "draw: wrote $cell ([llength $ports] ports)"
 }

@@ -13,13 +13,21 @@ cd $root
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # Build one cell from a folder and return exit code and error lines
-proc build {folder cell} {
+#
+# A list of NAME=VALUE words runs Magic in only that environment, with PATH
+# and PDK_ROOT, for faults that depend on the environment.
+proc build {folder cell {environment {}}} {
     global env magicrc scratch
     set env(TILQA_CELL) $cell
     set env(TILQA_CELLS) $folder
     set env(TILQA_BUILD) [file join $scratch build]
+    set prefix {}
+    if {[llength $environment]} {
+        set prefix [list env -i PATH=$env(PATH) PDK_ROOT=$env(PDK_ROOT) TILQA_CELL=$cell \
+            TILQA_CELLS=$folder TILQA_BUILD=$env(TILQA_BUILD) {*}$environment]
+    }
     set code [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc draw/build.tcl </dev/null 2>@1
+        exec {*}$prefix magic -dnull -noconsole -rcfile $magicrc draw/build.tcl </dev/null 2>@1
     } output]
     unset env(TILQA_CELLS) env(TILQA_BUILD)
     set errors [lsearch -all -inline [split $output \n] ERROR:*]
@@ -100,6 +108,39 @@ test draw-pin-labels {each label box is centred on the nearest crossing and fits
     lassign [build tests/cases/draw pin_labels] code errors
     list $code $errors [labels [file join $scratch build gds pin_labels.gds]]
 } -result {0 {} {{A 0.23 0.51 0.145 0.425 0.315 0.595} {B 0.23 1.53 0.145 1.425 0.315 1.635} {C 0.69 2.21 0.565 2.125 0.815 2.295} {D 0.69 3.23 0.605 3.225 0.775 3.235}}}
+
+# Read the merged rectangles of a GDS layer, in um
+proc layer_rects {gds key} {
+    set flat [gds::load $gds]
+    set dbu [dict get $flat dbu]
+    set rects [gds::rects $flat [techdata::get gds.$key]]
+    return [lmap rect $rects {lmap value $rect {format %g [expr {round($value * $dbu * 1000) / 1000.0}]}}]
+}
+
+# Hints expected of mask_hints: the tap profile across two sites, and one more nsdm
+set hint_nsdm {{0 0 0.92 0.38} {0 2.29 0.92 3.7} {0.23 1.6 0.69 1.8}}
+set hint_psdm {{0 0.38 0.92 1.53} {0 3.7 0.92 4.08}}
+
+# Magic 8.3.629 lost every hint rectangle but the first in this environment
+foreach {name environment} {
+    own {}
+    bare {HOME=/nonexistent LANG=C.UTF-8}
+    padded {HOME=/nonexistent LANG=C.UTF-8 PADDING=0123456789abcdefghijklmnopqrstuvwxyz}
+} {
+    test draw-mask-hints-$name "every mask hint rectangle of a layer reaches the GDS ($name environment)" -body {
+        lassign [build tests/cases/draw mask_hints $environment] code errors
+        set gds [file join $scratch build gds mask_hints.gds]
+        list $code $errors [geom::same [layer_rects $gds nsdm] $hint_nsdm] \
+            [geom::same [layer_rects $gds psdm] $hint_psdm]
+    } -result {0 {} 1 1}
+
+    test draw-tap-hints-$name "tap_1 keeps both implant patches and both strips ($name environment)" -body {
+        lassign [build cells tap_1 $environment] code errors
+        set gds [file join $scratch build gds tap_1.gds]
+        list $code $errors [geom::same [layer_rects $gds nsdm] {{0 0 0.46 0.38} {0 2.29 0.46 3.7}}] \
+            [geom::same [layer_rects $gds psdm] {{0 0.38 0.46 1.53} {0 3.7 0.46 4.08}}]
+    } -result {0 {} 1 1}
+}
 
 test draw-missing {a cell with no script fails} -body {
     build tests/cases/draw no_such_cell

@@ -63,6 +63,17 @@ kit's cells and leak 24 to 55 times as much at tt.
 7. `signoff run signoff/tilqa.toml` judges the built library.
 8. `tilqa/tilqa.tcl report` writes `doc/report.md` from both results.
 
+The implant bands and patches and the areaid.standardc marker are mask hints (the cell
+properties `MASKHINTS_NSDM`, `MASKHINTS_PSDM` and `MASKHINTS_STDCELL`). Magic 8.3.629 reads
+uninitialised memory when its `property` command parses such a value (valgrind reports it in
+`CmdDoProperty`), and it then keeps only some of the rectangles, depending on the environment.
+A fresh build with an empty HOME wrote tap_1 without its nsdm patch and its psdm strip that way.
+`draw::hint` therefore only collects the rectangles, and `draw::end` saves the cell, writes the
+hints into the saved `.mag` file and reads the cell back before it writes the GDS and the LEF,
+because Magic's file reader parses the same text correctly. The `.mag` files in `build/mag/`
+hold the hints. `tests/draw.test` draws a cell with three hint rectangles on one layer, and
+tap_1, in three environments and reads every rectangle back from the GDS.
+
 The LEF files in `lef/`, the Liberty files in `liberty/`, the Verilog models in `verilog/` and
 `doc/template.md` are committed copies of generated views. After a change that moves them, run
 `make update-views` and commit the result. Sign-off compares the committed files with the ones
