@@ -12,6 +12,7 @@ set script [file join $cells_dir $cell $cell.tcl]
 
 # Load the template and the drawing procedures
 if {[catch {
+    source [file join [file dirname [info script]] .. tilqa techdata.tcl]
     source $template_file
     template::load
     source [file join [file dirname [info script]] draw.tcl]

@@ -67,7 +67,85 @@ test check-missing-tap {a missing tap cell makes the taps check an error} -body 
     lassign [tilqa check --only taps --tap $scratch/none.gds build/lef/tap_1.lef --results $scratch/notap.json \
         build/gds/inv_1.gds build/lef/inv_1.lef] code output
     list $code [lindex [split $output \n] 1]
-} -match glob -result {1 {ERROR taps inv_1: no tap cell to judge against: gds: missing file *none.gds}}
+} -match glob -result {1 {ERROR taps inv_1: the tap cell given by --tap cannot be read: gds: missing file *none.gds}}
+
+# Second tap cell, a renamed copy of tap_1
+proc second_tap {} {
+    global scratch
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, so the second tap cell cannot be written"
+    }
+    puts [exec $::env(PYTHON_EXE) tests/cases/tilqa/rename_cell.py build/gds/tap_1.gds $scratch/tap_2.gds tap_2]
+    set channel [open build/lef/tap_1.lef]
+    set text [read $channel]
+    close $channel
+    set channel [open $scratch/tap_2.lef w]
+    puts -nonewline $channel [string map {tap_1 tap_2} $text]
+    close $channel
+    return [list $scratch/tap_2.gds $scratch/tap_2.lef]
+}
+
+test check-two-taps {two tap cells without --tap are an error for every cell, naming both} -body {
+    lassign [second_tap] tap_gds tap_lef
+    lassign [tilqa check --only taps --results $scratch/twotaps.json build/gds/inv_1.gds build/lef/inv_1.lef \
+        build/gds/tap_1.gds build/lef/tap_1.lef $tap_gds $tap_lef] code output
+    set data [results $scratch/twotaps.json]
+    list $code [lsort [lmap result [dict get $data results] {list [dict get $result cell] [dict get $result status]}]] \
+        [lindex [split $output \n] 1]
+} -result {1 {{inv_1 error} {tap_1 error} {tap_2 error}} {ERROR taps inv_1: 2 tap cells are given (tap_1, tap_2); name the row's tap with --tap}}
+
+test check-named-tap {with --tap, every cell given has one taps result} -body {
+    lassign [second_tap] tap_gds tap_lef
+    lassign [tilqa check --only taps --tap $tap_gds $tap_lef --results $scratch/namedtap.json \
+        build/gds/inv_1.gds build/lef/inv_1.lef build/gds/tap_1.gds build/lef/tap_1.lef $tap_gds $tap_lef] code output
+    set data [results $scratch/namedtap.json]
+    list $code [lsort [lmap result [dict get $data results] {list [dict get $result cell] [dict get $result status]}]] \
+        [string match "*serves as the tap*" [dict get [lindex [dict get $data results] 0] text]] \
+        [lsearch -inline -glob [split $output \n] "PASS taps tap_1:*"]
+} -result {0 {{inv_1 pass} {tap_1 pass} {tap_2 pass}} 1 {PASS taps tap_1: has 1 substrate and 1 n-well tap contacts; the row is judged with tap_2 as its tap}}
+
+test check-tap-not-tap {a --tap cell that is not a tap cell is an error} -body {
+    lassign [tilqa check --only taps --tap build/gds/inv_1.gds build/lef/inv_1.lef --results $scratch/nottap.json \
+        build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    list $code [lindex [split $output \n] 1]
+} -result {1 {ERROR taps inv_1: inv_1, given by --tap, is not a CORE WELLTAP cell}}
+
+test check-template-elsewhere {a template copied alone to another folder is read} -body {
+    file mkdir $scratch/library
+    file copy -force tilqa/template.tcl $scratch/library/template.tcl
+    lassign [tilqa check --template $scratch/library/template.tcl --only wells --results $scratch/elsewhere.json \
+        build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    set data [results $scratch/elsewhere.json]
+    list $code [expr {[dict get $data template] eq "$scratch/library/template.tcl"}] [llength [dict get $data results]]
+} -result {0 1 1}
+
+test check-json-numbers {nested pins figures read back as JSON numbers} -body {
+    lassign [tilqa check --only pins --results $scratch/pins.json build/gds/inv_1.gds build/lef/inv_1.lef] code output
+    set figures [dict get [lindex [dict get [results $scratch/pins.json] results] 0] figures]
+    set crossing [lindex [dict get $figures crossings] 0]
+    list $code [dict keys [dict get $figures free]] [string is integer -strict [dict get $figures free A]] \
+        [lsort [dict keys $crossing]] [string is double -strict [dict get $crossing x]] \
+        [llength [dict get $figures crossings]]
+} -result {0 {A Y} 1 {pin reasons x y} 1 19}
+
+# JSON form of figures
+source tilqa/tilqa.tcl
+test json-figures-nested {a nested figure becomes a JSON object and array} -body {
+    json::write indented 0
+    tilqa::json_figures [dict create free {A 2 B 3} crossings {{A 0.23 1.53 {mcon.1 li.3}} {A 0.23 1.87 {}}}]
+} -result {{"free":{"A":2,"B":3},"crossings":[{"pin":"A","x":0.23,"y":1.53,"reasons":["mcon.1","li.3"]},{"pin":"A","x":0.23,"y":1.87,"reasons":[]}]}}
+
+test json-figures-unknown {a figure with no known shape stops the write} -body {
+    tilqa::json_figures [dict create colour red]
+} -returnCodes error -result {no JSON form for figure 'colour'}
+
+test json-figures-not-number {a number figure that is not a number stops the write} -body {
+    tilqa::json_figures [dict create free {A two}]
+} -returnCodes error -result {figure value 'two' is not a number}
+
+test json-figures-short-crossing {a crossing without its reasons stops the write} -body {
+    tilqa::json_figures [dict create crossings {{A 0.23 1.53}}]
+} -returnCodes error -result {crossing 'A 0.23 1.53' is not {pin x y reasons}}
 
 test check-unknown-check {an unknown check name stops the run} -body {
     tilqa check --only wells,colour
@@ -91,8 +169,7 @@ test check-nokit {a template on a kit that is not here stops the run} -body {
     set text [read $channel]
     close $channel
     set channel [open $template w]
-    puts $channel [string map [list {source [file join [file dirname [info script]] techdata.tcl]} \
-        "source [file join $root tilqa techdata.tcl]"] $text]
+    puts $channel $text
     puts $channel {rename template::load template::load_kit
         proc template::load {} {template::load_kit -kit nokit}}
     close $channel

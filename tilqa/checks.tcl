@@ -382,8 +382,18 @@ proc check::taps {tap_view views} {
     set results [list [result taps $tap_name pass "serves as the tap, with [llength $ptap] substrate and\
         [llength $ntap] n-well tap contacts, at a pitch of $pitch_sites sites"]]
     foreach view $views {
-        if {[dict get $view class] eq "tap"} continue
         set cell [dict get $view name]
+
+        # Other tap cells are judged by their own contacts
+        if {[dict get $view class] eq "tap"} {
+            if {$cell eq $tap_name} continue
+            lassign [tap_contacts $view] own_ptap own_ntap
+            set text "has [llength $own_ptap] substrate and [llength $own_ntap] n-well tap contacts;\
+                the row is judged with $tap_name as its tap"
+            set status [expr {[llength $own_ptap] && [llength $own_ntap] ? "pass" : "fail"}]
+            lappend results [result taps $cell $status $text]
+            continue
+        }
         if {[dict get $view dbu] != $dbu} {
             lappend results [result taps $cell error "database unit differs from $tap_name's"]
             continue

@@ -250,7 +250,10 @@ proc report::write {tilqa signoff out run} {
         set tried [dict create]
         if {[dict exists $figures crossings]} {
             foreach crossing [dict get $figures crossings] {
-                dict incr tried [lindex $crossing 0]
+                if {![dict exists $crossing pin]} {
+                    fail "a crossing of [dict get $result cell] names no pin"
+                }
+                dict incr tried [dict get $crossing pin]
             }
         }
         dict for {pin free} [dict get $figures free] {

@@ -8,6 +8,7 @@ if {$output eq ""} {
 }
 
 if {[catch {
+    source [file join [file dirname [info script]] techdata.tcl]
     source $template_file
     template::load
 } message]} {

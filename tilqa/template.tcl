@@ -7,7 +7,11 @@ namespace eval template {
     array set why {}
 }
 
-source [file join [file dirname [info script]] techdata.tcl]
+# Read the kit reader from beside this file, unless the caller already has it,
+# so that a copy of the template can live beside another library
+if {[namespace which -command ::techdata::load] eq ""} {
+    source [file join [file dirname [info script]] techdata.tcl]
+}
 
 # Round up to the manufacturing grid
 proc template::ceil_grid {x} {

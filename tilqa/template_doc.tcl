@@ -7,6 +7,7 @@ if {$output eq ""} {
     exit 2
 }
 if {[catch {
+    source [file join [file dirname [info script]] techdata.tcl]
     source $template_file
     template::load
 } message]} {

@@ -7,6 +7,7 @@ package require json::write
 namespace eval tilqa {
     variable here [file dirname [file normalize [info script]]]
     variable allChecks {wells edges taps pins grid}
+    variable libraryTap {build/gds/tap_1.gds build/lef/tap_1.lef}
     variable usage {usage:
   tilqa check [--template FILE] [--only CHECK,...] [--tap GDS LEF] [--results FILE] [GDS and LEF files]
   tilqa report [--results FILE] [--signoff FILE] [--out FILE]}
@@ -68,10 +69,12 @@ proc tilqa::say {result} {
 proc tilqa::check {words} {
     variable here
     variable allChecks
+    variable libraryTap
     lassign [options $words [dict create template [file join $here template.tcl] only [join $allChecks ,] \
-        tap {build/gds/tap_1.gds build/lef/tap_1.lef} results build/tilqa/results.json]] options files
+        tap {} results build/tilqa/results.json]] options files
 
     # Read the template and the kit
+    uplevel #0 [list source [file join $here techdata.tcl]]
     uplevel #0 [list source [dict get $options template]]
     ::template::load
     uplevel #0 [list source [file join $here checks.tcl]]
@@ -122,26 +125,33 @@ proc tilqa::check {words} {
         }
     }
 
-    # Taps against the tap cell in the set, or the library's own
+    # Taps against the tap cell named by --tap, the one tap cell in the set,
+    # or the library's own
     if {"taps" in $only} {
-        set tap ""
-        foreach view $views {
-            if {[dict get $view class] eq "tap"} {
-                set tap $view
-                break
-            }
-        }
-        set logic [lmap view $views {expr {[dict get $view class] eq "tap" ? [continue] : $view}}]
+        set taps [lmap view $views {expr {[dict get $view class] eq "tap" ? $view : [continue]}}]
+        set tap_names [lmap view $taps {dict get $view name}]
         if {[catch {
-            if {$tap eq ""} {
+            if {[llength [dict get $options tap]]} {
                 lassign [dict get $options tap] tap_gds tap_lef
+                if {[catch {check::view $tap_gds [lef::read $tap_lef]} tap]} {
+                    error "the tap cell given by --tap cannot be read: $tap"
+                }
+                if {[dict get $tap class] ne "tap"} {
+                    error "[dict get $tap name], given by --tap, is not a CORE WELLTAP cell"
+                }
+            } elseif {[llength $taps] > 1} {
+                error "[llength $taps] tap cells are given ([join $tap_names {, }]); name the row's tap with --tap"
+            } elseif {[llength $taps] == 1} {
+                set tap [lindex $taps 0]
+            } else {
+                lassign $libraryTap tap_gds tap_lef
                 if {[catch {check::view $tap_gds [lef::read $tap_lef]} tap]} {
                     error "no tap cell to judge against: $tap"
                 }
             }
-            check::taps $tap $logic
-        } found]} {
-            set found [lmap view $logic {check::result taps [dict get $view name] error $found}]
+            set found [check::taps $tap $views]
+        } message]} {
+            set found [lmap view $views {check::result taps [dict get $view name] error $message}]
         }
         foreach result $found {
             say $result
@@ -162,15 +172,66 @@ proc tilqa::check {words} {
     return [expr {[dict get $counts fail] + [dict get $counts error] > 0 || [llength $results] == 0}]
 }
 
-# Write a JSON value from a Tcl value of a known shape
+# JSON form of each figure a check writes
+#
+# Nested figures are Tcl dicts and lists inside, so each key names its shape
+# and a key with no known shape stops the write rather than becoming a string.
+namespace eval tilqa {
+    variable figureShapes {
+        distance_um number keepout_um number reach_um number pitch_sites number site number
+        labels number required number least number
+        layer string side string least_pin string
+        free {object number}
+        crossings crossings
+    }
+}
+
+proc tilqa::json_value {shape value} {
+    switch -- $shape {
+        number {
+            if {![string is double -strict $value]} {
+                error "figure value '$value' is not a number"
+            }
+            return $value
+        }
+        string {
+            return [json::write string $value]
+        }
+        crossings {
+            set entries {}
+            foreach crossing $value {
+                if {[llength $crossing] != 4} {
+                    error "crossing '$crossing' is not {pin x y reasons}"
+                }
+                lassign $crossing pin x y reasons
+                lappend entries [json::write object pin [json::write string $pin] \
+                    x [json_value number $x] y [json_value number $y] \
+                    reasons [json::write array {*}[lmap reason $reasons {json::write string $reason}]]]
+            }
+            return [json::write array {*}$entries]
+        }
+        default {
+            lassign $shape kind inner
+            if {$kind ne "object" || $inner eq ""} {
+                error "no JSON form for shape '$shape'"
+            }
+            set pairs {}
+            dict for {key item} $value {
+                lappend pairs $key [json_value $inner $item]
+            }
+            return [json::write object {*}$pairs]
+        }
+    }
+}
+
 proc tilqa::json_figures {figures} {
+    variable figureShapes
     set pairs {}
     dict for {key value} $figures {
-        if {[string is double -strict $value]} {
-            lappend pairs $key $value
-        } else {
-            lappend pairs $key [json::write string $value]
+        if {![dict exists $figureShapes $key]} {
+            error "no JSON form for figure '$key'"
         }
+        lappend pairs $key [json_value [dict get $figureShapes $key] $value]
     }
     return [json::write object {*}$pairs]
 }

@@ -107,9 +107,9 @@ To check the built library, or a few cells alone against the library's tap cell:
 
 | option | default | meaning |
 |---|---|---|
-| `--template FILE` | `tilqa/template.tcl` | the template to judge against |
+| `--template FILE` | `tilqa/template.tcl` | the template to judge against, which may lie beside the library it describes |
 | `--only LIST` | every check | a comma-separated subset of wells, edges, taps, pins and grid |
-| `--tap GDS LEF` | `build/gds/tap_1.gds build/lef/tap_1.lef` | the tap cell for the taps check, when none is among the files |
+| `--tap GDS LEF` | none | the row's tap cell for the taps check; without it, the one tap cell among the files, or `build/gds/tap_1.gds` when there is none, and more than one is an error |
 | `--results FILE` | `build/tilqa/results.json` | where the results are written |
 
 Each result is printed as it is found, as `PASS`, `FAIL` or `ERROR` with the check, the cell and
