@@ -1,9 +1,15 @@
 * Rails of the cells with no logic
 
-* Place each cell on its own supply, its wells on the rails as in a row
+* Place each cell on its own supply, VPB and VNB on the rails as in a row
 xtap vtap 0 tap_1
 xfill1 vfill1 0 vfill1 0 fill_1
 xfill2 vfill2 0 vfill2 0 fill_2
+
+* signoff extract joins the VPB and VNB ports of fill_1 and fill_2 to nothing,
+* where Magic's own extraction of the same GDS makes them the wells. The wells
+* float on 1e15 ohm to ground, so the fill figures hold the rails and the
+* wells' coupling between them, not the wells on the rails. tap_1 ties its
+* wells to the rails through its own taps.
 
 * Ramp each supply up in 1 ns, then hold it
 vtap vtap 0 pwl(0 0 1n {vdd})
