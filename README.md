@@ -190,6 +190,15 @@ for their logic and arcs checks: it ramps each cell's supply and reports the cap
 adds between VPWR and VGND (at most 1 fF) and the current between them once the supply is steady
 (at most 1 pA, where one stray transistor would draw tens of pA).
 
+tap_1 ties its wells to VPWR and VGND through its own taps, so its figures include them. The bench
+places the VPB and VNB ports of fill_1 and fill_2 on the rails as a row does, but in the netlists
+that `signoff extract` writes for these cells the ports are joined to nothing, and the wells are
+inner nodes (`vpb_` and `vnb_`) held to ground through 1e15 Ω. This is a fault of the command, not
+of the drawing or the schematic. Magic's own extraction of the same GDS makes VPB the n-well node
+and VNB the substrate node, and the kit's `sky130_fd_sc_hd__fill_1` comes out of `signoff extract`
+with the same floating wells. The fill figures therefore hold the rails and the coupling of the
+floating wells between them, and the wells on the rails are not part of the bench.
+
 `benches/compare.tcl` sets each logic cell beside its kit cell and writes `doc/compare.md`. It
 is not a sign-off bench, and CI does not run it. You run it with `make compare`. The pairs are
 listed in one table at the top of the script, and a new cell needs only its row.
