@@ -5,8 +5,9 @@ The plan of the library and of Tilqa was given, with the requirements only, to r
 no part in it. They worked concrete cases through it and reported the faults they could show.
 A second reading of the plan added five cases, the first sign-off runs of the drawn cells
 added three more, a review of the first landing at the skewed process corners added one,
-the drawing of buf_2 added one, the kit comparison of the characterised cells added one, and
-the first run of Tilqa's own checks added two.
+the drawing of buf_2 added one, the kit comparison of the characterised cells added one, the
+first run of Tilqa's own checks added two, and a fresh build with an empty HOME and a run of
+Tilqa on the kit's own cells added three.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose test belongs to a part not built yet names that
 part, and the part stays on the pending list until it lands.
@@ -256,3 +257,36 @@ part, and the part stays on the pending list until it lands.
      - None in release 1, because the count is met. The block's router is the final judge of
        access, and the routed check covers it.
      - Tilqa's pins check in CI, with the free count of every pin in ``doc/report.md``.
+   * - 26
+     - A fresh clone built with an empty HOME (``make -j8 views``, and ``make -j1 layouts`` in
+       the same setting) wrote tap_1 without its nsdm patch (y 2.29 to 3.70 um) and its psdm strip
+       along VPWR, while the same build in another environment wrote them. Tilqa's wells check,
+       the abutment check (nsdm.1 between tap_1 copies) and the clean run of the
+       ``wells_overhang`` fault then failed. ``draw::hint`` set a ``MASKHINTS_`` property again
+       for every rectangle, and Magic 8.3.629's ``property`` command reads uninitialised memory
+       when it parses such a value (valgrind, in ``CmdDoProperty``) and keeps only some
+       rectangles, in a way that follows the environment. Setting each property once lost
+       rectangles too, in a probe.
+     - high
+     - ``draw::hint`` collects the rectangles, and ``draw::end`` writes them into the saved
+       ``.mag`` file and reads the cell back before it writes the GDS and the LEF, because
+       Magic's file reader parses the same text with no error under valgrind. Every cell's GDS
+       is the same, layer by layer, as the correct build.
+     - ``tests/draw.test`` (a cell with three nsdm hint rectangles, and tap_1, drawn in three
+       environments and read back from the GDS), and CI on a fresh clone with an empty HOME.
+   * - 27
+     - The rails were compared with the profile only inside the keep-out strip at each side
+       edge. inv_1 with its VGND rail narrowed by one grid step from x 0.07 to 1.31 um, in the
+       drawing and the LEF alike, passed every Tilqa check and every sign-off check.
+     - medium
+     - See the fix in the checks (row text completed when the checks land).
+     - ``tests/checks.test``.
+   * - 28
+     - ``signoff extract`` joins the VPB and VNB ports of fill_1 and fill_2 to nothing, and the
+       wells come out as inner nodes on 1e15 ohm to ground, while Magic's own extraction of the
+       same GDS makes them the port nodes. The rails bench said that the wells sat on the rails.
+     - low
+     - The command is not changed. The deck, the spec texts and the README say that the wells
+       float in that netlist and are not part of the fill figures, and the pending list holds a
+       ``tool:`` row.
+     - ``benches/rails.sp`` in ``signoff run``.
