@@ -208,7 +208,10 @@ inner nodes (`vpb_` and `vnb_`) held to ground through 1e15 Ω. This is a fault 
 of the drawing or the schematic. Magic's own extraction of the same GDS makes VPB the n-well node
 and VNB the substrate node, and the kit's `sky130_fd_sc_hd__fill_1` comes out of `signoff extract`
 with the same floating wells. The fill figures therefore hold the rails and the coupling of the
-floating wells between them, and the wells on the rails are not part of the bench.
+floating wells between them, and the wells on the rails are not part of the bench. The item
+stays open on the pending list, and `tests/wellports.test` stands in for it: it extracts fill_1,
+fill_2 and inv_1 with Magic and requires the VPB port to be the n-well node and VNB the
+substrate node (`tilqa/wellports.tcl`).
 
 `benches/compare.tcl` sets each logic cell beside its kit cell and writes `doc/compare.md`. It
 is not a sign-off bench, and CI does not run it. You run it with `make compare`. The pairs are
@@ -233,4 +236,5 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
 | `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
 | `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
+| `tests/wellports.test` | Magic's own extraction of the fill cells and inv_1, with VPB on the n-well and VNB on the substrate, and extraction files that must fail |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
