@@ -227,7 +227,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 |---|---|
 | `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
-| `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
+| `tests/draw.test` | layout scripts that must stop with an error naming the script, pin labels on the track crossing nearest each pin's centre, and every mask hint rectangle in the GDS in three environments |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
@@ -235,6 +235,6 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
 | `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
 | `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
-| `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
+| `tests/tilqa.test` | the `tilqa` command's options and errors, two tap cells with and without `--tap`, a template in another folder, nested figures read back as JSON, and the report against its inputs |
 | `tests/wellports.test` | Magic's own extraction of the fill cells and inv_1, with VPB on the n-well and VNB on the substrate, and extraction files that must fail |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
