@@ -8,15 +8,14 @@ namespace eval gds {
         16 XY 17 ENDEL 18 SNAME 19 COLROW 21 NODE 22 TEXTTYPE 23 PRESENTATION
         25 STRING 26 STRANS 27 MAG 28 ANGLE 31 REFLIBS 32 FONTS 33 PATHTYPE
         34 GENERATIONS 35 ATTRTABLE 38 ELFLAGS 42 NODETYPE 43 PROPATTR 44 PROPVALUE
-        45 BOX 46 BOXTYPE 47 PLEX 54 FORMAT 55 MASK 56 ENDMASKS 59 LIBDIRSIZE
-        60 SRFNAME 61 LIBSECUR
+        45 BOX 46 BOXTYPE 47 PLEX 48 BGNEXTN 49 ENDEXTN 54 FORMAT 55 MASK 56 ENDMASKS
+        59 LIBDIRSIZE 60 SRFNAME 61 LIBSECUR
     }
 
     # Records that carry nothing a check needs
     variable ignored {
         HEADER BGNLIB LIBNAME BGNSTR REFLIBS FONTS GENERATIONS ATTRTABLE ELFLAGS PLEX
         PROPATTR PROPVALUE PRESENTATION FORMAT MASK ENDMASKS LIBDIRSIZE SRFNAME LIBSECUR
-        PATHTYPE WIDTH
     }
 }
 
@@ -118,7 +117,7 @@ proc gds::read {path} {
                 if {$element ne ""} {
                     fail $path $at "$name inside another element"
                 }
-                if {$name in {PATH NODE}} {
+                if {$name eq "NODE"} {
                     fail $path $at "$name elements are not read"
                 }
                 set element [dict create kind $name]
@@ -127,7 +126,27 @@ proc gds::read {path} {
                 binary scan $body S value
                 dict set element [string tolower $name] $value
             }
+            PATHTYPE {
+                if {[string length $body] != 2} {
+                    fail $path $at "$name record of [string length $body] bytes, not 2"
+                }
+                binary scan $body S value
+                dict set element [string tolower $name] $value
+            }
+            WIDTH - BGNEXTN - ENDEXTN {
+                if {[string length $body] != 4} {
+                    fail $path $at "$name record of [string length $body] bytes, not 4"
+                }
+                binary scan $body I value
+                dict set element [string tolower $name] $value
+            }
             XY {
+                if {[string length $body] % 8} {
+                    fail $path $at "XY record of [string length $body] bytes, not whole points"
+                }
+                if {[dict exists $element xy]} {
+                    fail $path $at "second XY record in one element"
+                }
                 set count [expr {[string length $body] / 4}]
                 binary scan $body I$count numbers
                 dict set element xy $numbers
@@ -162,10 +181,10 @@ proc gds::read {path} {
                 if {![dict exists $element kind]} {
                     fail $path $at "ENDEL without an element"
                 }
-                set entry [element $path $at $element]
+                set entry [element $path $at $cell $element]
                 dict with cells $cell {
                     switch -- [dict get $element kind] {
-                        BOUNDARY - BOX { lappend shapes {*}$entry }
+                        BOUNDARY - BOX - PATH { lappend shapes {*}$entry }
                         TEXT { lappend texts $entry }
                         default { lappend refs $entry }
                     }
@@ -187,8 +206,11 @@ proc gds::read {path} {
 }
 
 # Turn one finished element into shapes, a text or a reference
-proc gds::element {path at element} {
+proc gds::element {path at cell element} {
     set kind [dict get $element kind]
+    if {$kind eq "PATH"} {
+        return [path_shapes $path $at $cell $element]
+    }
     if {![dict exists $element xy]} {
         fail $path $at "$kind element has no XY"
     }
@@ -254,6 +276,183 @@ proc gds::element {path at element} {
             return [list [dict get $element sname] $transform {*}$places]
         }
     }
+}
+
+# Turn a PATH element into rectangles
+#
+# The outline follows KLayout's. Each side is offset by half the width, the
+# offsets meet at every turn, and a leg that doubles back is capped half a
+# width past its vertex. The outline can cross itself, so it is filled by the
+# non-zero winding rule, as KLayout merges it.
+proc gds::path_shapes {path at cell element} {
+    if {![dict exists $element layer] || ![dict exists $element datatype]} {
+        fail $path $at "PATH element in $cell has no layer or datatype"
+    }
+    set layer [dict get $element layer]/[dict get $element datatype]
+    set where "PATH on $layer in $cell"
+    if {![dict exists $element xy]} {
+        fail $path $at "$where has no XY"
+    }
+    set xy [dict get $element xy]
+    if {[llength $xy] < 4} {
+        fail $path $at "$where has too few points ([llength $xy] coordinates)"
+    }
+
+    # Check the path type and its extensions
+    set type [expr {[dict exists $element pathtype] ? [dict get $element pathtype] : 0}]
+    if {$type == 1} {
+        fail $path $at "$where has round ends (PATHTYPE 1), which are not read"
+    }
+    if {$type ni {0 2 4}} {
+        fail $path $at "$where has PATHTYPE $type, which GDSII does not define"
+    }
+    foreach name {bgnextn endextn} {
+        if {$type != 4 && [dict exists $element $name]} {
+            fail $path $at "$where carries [string toupper $name] with PATHTYPE $type, and only PATHTYPE 4 may"
+        }
+    }
+
+    # Check the width
+    set width [expr {[dict exists $element width] ? [dict get $element width] : 0}]
+    if {$width < 0 && $type == 2} {
+        # Refuse it, because KLayout shortens such a path by half its width at
+        # each end, against the format
+        fail $path $at "$where has PATHTYPE 2 with negative width $width"
+    }
+    set width [expr {abs($width)}]
+    if {$width % 2} {
+        fail $path $at "$where has odd width $width, so its outline falls between database units"
+    }
+    set half [expr {$width / 2}]
+    switch -- $type {
+        0 { lassign {0 0} begin end }
+        2 { lassign [list $half $half] begin end }
+        4 {
+            set begin [expr {[dict exists $element bgnextn] ? [dict get $element bgnextn] : 0}]
+            set end [expr {[dict exists $element endextn] ? [dict get $element endextn] : 0}]
+        }
+    }
+
+    # Check the spine
+    set points [path_points $xy]
+    if {[llength $points] < 4} {
+        fail $path $at "$where has every point at ([lrange $points 0 1])"
+    }
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x1 != $x2 && $y1 != $y2} {
+            fail $path $at "$where has a segment from ($x1 $y1) to ($x2 $y2) that is not Manhattan"
+        }
+    }
+
+    # Fill the outline
+    set reversed {}
+    foreach {y x} [lreverse $points] {
+        lappend reversed $x $y
+    }
+    set outline [concat [path_side $points $begin $end $half] [path_side $reversed $end $begin $half]]
+    set shapes {}
+    foreach rect [fill $outline] {
+        lappend shapes [list $layer {*}$rect]
+    }
+    return $shapes
+}
+
+# Spine of a path without repeated points or points on a straight run
+proc gds::path_points {xy} {
+    set points {}
+    foreach {x y} $xy {
+        if {[llength $points] && [lindex $points end-1] == $x && [lindex $points end] == $y} {
+            continue
+        }
+        lappend points $x $y
+    }
+    if {[llength $points] < 6} {
+        return $points
+    }
+    set kept [lrange $points 0 1]
+    foreach {x y} [lrange $points 2 end-2] {nx ny} [lrange $points 4 end] {
+        lassign [lrange $kept end-1 end] px py
+        set straight [expr {($nx - $px) * ($y - $py) == ($ny - $py) * ($x - $px)}]
+        set between [expr {min($px, $nx) <= $x && $x <= max($px, $nx) &&
+                           min($py, $ny) <= $y && $y <= max($py, $ny)}]
+        if {!($straight && $between)} {
+            lappend kept $x $y
+        }
+    }
+    return [concat $kept [lrange $points end-1 end]]
+}
+
+# Left side of a Manhattan spine, offset by half the width
+proc gds::path_side {points begin end half} {
+    set count [expr {[llength $points] / 2}]
+    set side {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x1 y1 x2 y2
+        set dx [expr {($x2 > $x1) - ($x2 < $x1)}]
+        set dy [expr {($y2 > $y1) - ($y2 < $y1)}]
+        set nx [expr {-$dy * $half}]
+        set ny [expr {$dx * $half}]
+        if {$i == 0} {
+            lappend side [expr {$x1 - $dx * $begin + $nx}] [expr {$y1 - $dy * $begin + $ny}]
+        }
+        if {$i == $count - 2} {
+            lappend side [expr {$x2 + $dx * $end + $nx}] [expr {$y2 + $dy * $end + $ny}]
+            break
+        }
+        lassign [lrange $points [expr {2 * $i + 4}] [expr {2 * $i + 5}]] x3 y3
+        set ex [expr {($x3 > $x2) - ($x3 < $x2)}]
+        set ey [expr {($y3 > $y2) - ($y3 < $y2)}]
+        if {$dx * $ey != $dy * $ex} {
+            lappend side [expr {$x2 + $nx - $ey * $half}] [expr {$y2 + $ny + $ex * $half}]
+        } else {
+            lappend side [expr {$x2 + $nx + $dx * $half}] [expr {$y2 + $ny + $dy * $half}] \
+                [expr {$x2 - $nx + $dx * $half}] [expr {$y2 - $ny + $dy * $half}]
+        }
+    }
+    return $side
+}
+
+# Rectangles inside a closed Manhattan outline by the non-zero winding rule
+proc gds::fill {xy} {
+    set count [expr {[llength $xy] / 2}]
+    set edges {}
+    set levels {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lrange $xy [expr {2 * $i}] [expr {2 * $i + 1}]] x1 y1
+        set next [expr {($i + 1) % $count}]
+        lassign [lrange $xy [expr {2 * $next}] [expr {2 * $next + 1}]] x2 y2
+        if {$x1 != $x2 && $y1 != $y2} {
+            error "gds: outline edge from ($x1 $y1) to ($x2 $y2) is not Manhattan"
+        }
+        if {$x1 == $x2 && $y1 != $y2} {
+            lappend edges [list $x1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] [expr {$y2 > $y1 ? 1 : -1}]]
+        }
+        lappend levels $y1
+    }
+    set levels [lsort -integer -unique $levels]
+
+    # Sweep each slab, summing the windings that meet at one x
+    set rects {}
+    foreach bottom [lrange $levels 0 end-1] top [lrange $levels 1 end] {
+        set sums [dict create]
+        foreach edge $edges {
+            lassign $edge x low high sign
+            if {$low <= $bottom && $high >= $top} {
+                dict incr sums $x $sign
+            }
+        }
+        set winding 0
+        foreach x [lsort -integer [dict keys $sums]] {
+            set next [expr {$winding + [dict get $sums $x]}]
+            if {$winding == 0 && $next != 0} {
+                set left $x
+            } elseif {$winding != 0 && $next == 0} {
+                lappend rects [list $left $bottom $x $top]
+            }
+            set winding $next
+        }
+    }
+    return [merge_slabs $rects]
 }
 
 # Split a closed Manhattan polygon into rectangles, slab by slab
