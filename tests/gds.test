@@ -26,7 +26,7 @@ proc klayout {script args} {
 
 # Read KLayout's flattening: dbu, top, and per kind and layer a list of entries
 proc klayout_view {path} {
-    set view [dict create area {} box {} text {} polygon {}]
+    set view [dict create layer {} area {} box {} text {} polygon {} path {}]
     set channel [open $path]
     foreach line [split [read $channel] \n] {
         set rest [lassign $line kind]
@@ -34,7 +34,10 @@ proc klayout_view {path} {
             dbu - top {
                 dict set view $kind [lindex $rest 0]
             }
-            area - box - text - polygon {
+            layer {
+                dict lappend view layer [lindex $rest 0]
+            }
+            area - box - text - polygon - path {
                 set layer [lindex $rest 0]
                 dict update view $kind entries {
                     dict lappend entries $layer [lrange $rest 1 end]
@@ -83,8 +86,9 @@ proc real8 {value} {
 # Build records by name, padding strings to an even length
 proc record {name {body ""}} {
     set type [lindex [dict keys [dict filter $gds::names value $name]] 0]
-    set kinds {HEADER 2 BGNLIB 2 BGNSTR 2 LAYER 2 DATATYPE 2 TEXTTYPE 2 COLROW 2 STRANS 1
-        XY 3 UNITS 5 MAG 5 ANGLE 5 LIBNAME 6 STRNAME 6 SNAME 6 STRING 6}
+    set kinds {HEADER 2 BGNLIB 2 BGNSTR 2 LAYER 2 DATATYPE 2 TEXTTYPE 2 COLROW 2 PATHTYPE 2
+        STRANS 1 XY 3 WIDTH 3 BGNEXTN 3 ENDEXTN 3 UNITS 5 MAG 5 ANGLE 5 LIBNAME 6 STRNAME 6
+        SNAME 6 STRING 6}
     set kind [expr {[dict exists $kinds $name] ? [dict get $kinds $name] : 0}]
     if {[string length $body] % 2} {
         append body \x00
@@ -113,6 +117,15 @@ proc boundary {layer points} {
     return [record BOUNDARY][record LAYER [int16 $layer]][record DATATYPE [int16 20]][record XY [int32 {*}$points]][record ENDEL]
 }
 
+# Build a PATH on 67/20 from its records, each given as a name and a body
+proc path {args} {
+    set records {}
+    foreach {name body} $args {
+        append records [record $name $body]
+    }
+    return [record PATH][record LAYER [int16 67]][record DATATYPE [int16 20]]$records[record ENDEL]
+}
+
 proc sref {name x y} {
     return [record SREF][record SNAME $name][record XY [int32 $x $y]][record ENDEL]
 }
@@ -136,10 +149,10 @@ test gds-klayout-writes {KLayout writes the reference and refused files} -body {
     klayout reference.py [file join $scratch half.gds] 0.0005
     klayout flatten.py [file join $scratch reference.gds] [file join $scratch reference.txt]
     klayout unread.py $scratch
-    lmap name {reference half slanted path magnified angle45 two_tops sized_label} {
+    lmap name {reference half slanted path magnified angle45 two_tops sized_label slanted_path round_path odd_path} {
         file exists [file join $scratch $name.gds]
     }
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 set referenceView {}
 set referenceFlat {}
@@ -226,7 +239,7 @@ test gds-built-layers {inv_1 has the layers KLayout reads} -body {
 test gds-built-counts {inv_1 has KLayout's rectangle count on every all-rectangle layer} -body {
     set counts {}
     dict for {layer boxes} [dict get $builtView box] {
-        if {[dict exists $builtView polygon $layer]} {
+        if {[dict exists $builtView polygon $layer] || [dict exists $builtView path $layer]} {
             continue
         }
         set ours [gds::rects $builtFlat $layer]
@@ -302,6 +315,132 @@ test gds-split-file-thin {a one-unit BOUNDARY survives the whole read} -body {
     gds::rects [gds::load $path] 67/20
 } -result {{0 0 1 500}}
 
+# Outline filling by winding
+test gds-fill-cancel {a loop wound against the outline opens a hole where the two cancel} -body {
+    set loop {0 0 100 0 100 100 0 100 0 50 -50 50 -50 80 20 80 20 50 0 50}
+    geom::same [gds::fill $loop] {{0 0 100 50} {-50 50 0 80} {20 50 100 80} {0 80 100 100}}
+} -result 1
+
+test gds-fill-figure-eight {both lobes of a figure eight are filled, whichever way each winds} -body {
+    geom::same [gds::fill {0 0 10 0 10 20 20 20 20 10 0 10}] {{0 0 10 10} {10 10 20 20}}
+} -result 1
+
+test gds-fill-twice {an outline traced twice fills once} -body {
+    gds::fill {0 10 110 10 110 -10 0 -10 0 10 110 10 110 -10 0 -10}
+} -result {{0 -10 110 10}}
+
+test gds-fill-flat {an outline with no area gives no rectangle} -body {
+    gds::fill {0 0 100 0 100 0 0 0}
+} -result {}
+
+test gds-fill-slanted {a slanted outline edge is refused} -body {
+    gds::fill {0 0 100 0 100 100 0 50}
+} -returnCodes error -result {gds: outline edge from (100 100) to (0 50) is not Manhattan}
+
+# Path library against KLayout
+puts "gds: writing the KLayout path library into $scratch"
+test gds-paths-klayout-writes {KLayout writes the path library and flattens it} -body {
+    klayout paths.py [file join $scratch paths.gds]
+    klayout flatten.py [file join $scratch paths.gds] [file join $scratch paths.txt]
+    file exists [file join $scratch paths.txt]
+} -result 1
+
+set pathsView {}
+set pathsFlat {}
+catch {
+    set pathsView [klayout_view [file join $scratch paths.txt]]
+    set pathsFlat [gds::load [file join $scratch paths.gds]]
+}
+
+test gds-paths-drawn {KLayout sees the paths of the top, the child and the scatter cell} -body {
+    lmap layer {67/20 68/20 69/20 70/20 71/20} {llength [dict get $pathsView path $layer]}
+} -result {13 24 60 60 1}
+
+test gds-paths-layers {the reader and KLayout find area on the same layers} -body {
+    list [flat_layers $pathsFlat] [lsort [dict keys [dict get $pathsView area]]]
+} -result {{67/20 68/20 69/20 70/20} {67/20 68/20 69/20 70/20}}
+
+foreach layer {67/20 68/20 69/20 70/20} {
+    test gds-paths-area-$layer "paths on $layer cover KLayout's area" -body {
+        set ours [gds::rects $pathsFlat $layer]
+        set theirs [dict get $pathsView area $layer]
+        puts "gds: paths $layer: [llength $ours] rects read, [llength $theirs] from KLayout"
+        geom::same $ours $theirs
+    } -result 1
+}
+
+test gds-paths-flush-bend {a flush L path fills its outer corner square} -body {
+    geom::same [geom::clip [gds::rects $pathsFlat 67/20] -500 -500 1500 1500] \
+        {{0 -85 1085 85} {915 85 1085 800}}
+} -result 1
+
+test gds-paths-short-leg {a first leg shorter than half the width leaves KLayout's notch open} -body {
+    list [geom::clip [gds::rects $pathsFlat 67/20] 1940 3900 2000 4100] \
+        [geom::clip [dict get $pathsView area 67/20] 1940 3900 2000 4100]
+} -result {{} {}}
+
+test gds-paths-negative-extensions {extensions of -50 and -120 shorten both ends} -body {
+    geom::same [geom::clip [gds::rects $pathsFlat 67/20] 1500 1500 3500 3500] \
+        {{2050 1900 2900 2100} {2700 2100 2900 2580}}
+} -result 1
+
+test gds-paths-zero-width {a zero-width path gives no area, and KLayout gives none} -body {
+    list [gds::rects $pathsFlat 71/20] [expr {"71/20" in [dict get $pathsView layer]}] \
+        [dict exists $pathsView area 71/20]
+} -result {{} 1 0}
+
+# Kit cell with paths against KLayout
+set kitGds [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] \
+    sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+set kitCell sky130_fd_sc_hd__ha_1
+set kitView {}
+set kitFlat {}
+if {[file exists $kitGds]} {
+    puts "gds: reading $kitCell from the kit's hd library"
+    catch {
+        klayout flatten.py $kitGds [file join $scratch kit.txt] $kitCell
+        set kitView [klayout_view [file join $scratch kit.txt]]
+        set kitFlat [gds::load $kitGds $kitCell]
+    }
+}
+
+test gds-kit-exists {the kit's hd library is there to read} -body {
+    if {![file exists $kitGds]} {
+        error "no $kitGds: PDK_ROOT must hold sky130A"
+    }
+    list [dict get $kitFlat name] [dict get $kitView top]
+} -result [list $kitCell $kitCell]
+
+test gds-kit-paths {KLayout finds the cell's three paths, one of them bent twice} -body {
+    lsort [concat {*}[lmap {layer entries} [dict get $kitView path] {
+        lmap entry $entries {list $layer {*}$entry}
+    }]]
+} -result {{67/20 4 170} {68/20 2 480} {68/20 2 480}}
+
+test gds-kit-layers {the reader and KLayout find area on the same layers} -body {
+    set ours [flat_layers $kitFlat]
+    expr {[llength $ours] > 10 && $ours eq [lsort [dict keys [dict get $kitView area]]]}
+} -result 1
+
+test gds-kit-area {the cell covers KLayout's area on every layer} -body {
+    set bad {}
+    dict for {layer rects} [dict get $kitView area] {
+        if {![geom::same [gds::rects $kitFlat $layer] $rects]} {
+            lappend bad $layer
+        }
+    }
+    set bad
+} -result {}
+
+test gds-kit-texts {the cell's labels match KLayout} -body {
+    set theirs {}
+    dict for {layer texts} [dict get $kitView text] {
+        lappend theirs {*}[lmap text $texts {list $layer {*}$text}]
+    }
+    set ours [dict get $kitFlat texts]
+    list [expr {[llength $ours] > 0}] [expr {[lsort $ours] eq [lsort $theirs]}]
+} -result {1 1}
+
 # Files the reader must pass
 test gds-pass-padding {zero padding after ENDLIB is read} -body {
     set bytes $plain[string repeat \x00 [expr {2048 - [string length $plain]}]]
@@ -311,6 +450,28 @@ test gds-pass-padding {zero padding after ENDLIB is read} -body {
 test gds-pass-sized-label {a label with a size (MAG on the TEXT) is read} -body {
     gds::texts [gds::load [file join $scratch sized_label.gds]] 67/5
 } -result {{85 500 A}}
+
+test gds-pass-path {KLayout's straight 170-unit path reads as its rectangle} -body {
+    gds::rects [gds::load [file join $scratch path.gds]] 67/20
+} -result {{0 -85 2000 85}}
+
+set wirePoints [int32 0 0 1000 0]
+set passPaths [list \
+    path_negative [path PATHTYPE [int16 0] WIDTH [int32 -170] XY $wirePoints] {{0 -85 1000 85}} \
+    path_no_width [path XY $wirePoints] {} \
+    path_begin_only [path PATHTYPE [int16 4] WIDTH [int32 100] BGNEXTN [int32 40] XY $wirePoints] \
+        {{-40 -50 1000 50}} \
+]
+foreach {name bytes expected} $passPaths {
+    test gds-pass-$name "$name reads as KLayout reads it" -body {
+        set file [gds_file $name [library [structure top $bytes]]]
+        klayout flatten.py $file [file join $scratch $name.txt]
+        set view [klayout_view [file join $scratch $name.txt]]
+        set theirs [expr {[dict exists $view area 67/20] ? [dict get $view area 67/20] : {}}]
+        set ours [gds::rects [gds::load $file] 67/20]
+        list $ours [geom::same $ours $theirs]
+    } -result [list $expected 1]
+}
 
 test gds-pass-named-top {naming one of two tops reads it} -body {
     gds::rects [gds::load [file join $scratch two_tops.gds] right] 67/20
@@ -337,6 +498,28 @@ set failures [list \
     two_elements [library [structure top [string range [boundary 67 $strip] 0 end-4] [boundary 68 $strip]]] \
         "BOUNDARY inside another element (at byte *)" \
     no_endstr [string range $plain 0 end-8][record ENDLIB] "ENDLIB inside structure top (at byte *)" \
+    path_no_xy [library [structure top [path PATHTYPE [int16 0] WIDTH [int32 170]]]] \
+        "PATH on 67/20 in top has no XY (at byte *)" \
+    path_one_point [library [structure top [path WIDTH [int32 170] XY [int32 0 0]]]] \
+        "PATH on 67/20 in top has too few points (2 coordinates) (at byte *)" \
+    path_one_place [library [structure top [path WIDTH [int32 170] XY [int32 5 5 5 5]]]] \
+        "PATH on 67/20 in top has every point at (5 5) (at byte *)" \
+    path_short_width [library [structure top [path WIDTH [int16 170] XY [int32 0 0 1000 0]]]] \
+        "WIDTH record of 2 bytes, not 4 (at byte *)" \
+    path_cut_xy [library [structure top [path WIDTH [int32 170] XY [int32 0 0 1000]]]] \
+        "XY record of 12 bytes, not whole points (at byte *)" \
+    path_two_xy [library [structure top [path WIDTH [int32 170] XY [int32 0 0 1000 0] XY [int32 1000 0 1000 500]]]] \
+        "second XY record in one element (at byte *)" \
+    path_no_layer [library [structure top [record PATH][record WIDTH [int32 170]][record XY [int32 0 0 1000 0]][record ENDEL]]] \
+        "PATH element in top has no layer or datatype (at byte *)" \
+    path_type3 [library [structure top [path PATHTYPE [int16 3] WIDTH [int32 170] XY [int32 0 0 1000 0]]]] \
+        "PATH on 67/20 in top has PATHTYPE 3, which GDSII does not define (at byte *)" \
+    path_flush_extension [library [structure top [path PATHTYPE [int16 0] WIDTH [int32 170] BGNEXTN [int32 30] XY [int32 0 0 1000 0]]]] \
+        "PATH on 67/20 in top carries BGNEXTN with PATHTYPE 0, and only PATHTYPE 4 may (at byte *)" \
+    path_untyped_extension [library [structure top [path WIDTH [int32 170] ENDEXTN [int32 30] XY [int32 0 0 1000 0]]]] \
+        "PATH on 67/20 in top carries ENDEXTN with PATHTYPE 0, and only PATHTYPE 4 may (at byte *)" \
+    path_negative_half [library [structure top [path PATHTYPE [int16 2] WIDTH [int32 -170] XY [int32 0 0 1000 0]]]] \
+        "PATH on 67/20 in top has PATHTYPE 2 with negative width -170 (at byte *)" \
 ]
 foreach {name bytes message} $failures {
     test gds-fail-$name "$name is refused" -body {
@@ -347,7 +530,9 @@ foreach {name bytes message} $failures {
 
 set refused {
     slanted "polygon edge from (0 800) to (1000 500) is not Manhattan (at byte *)"
-    path "PATH elements are not read (at byte *)"
+    slanted_path "PATH on 67/20 in top has a segment from (1000 0) to (1500 500) that is not Manhattan (at byte *)"
+    round_path "PATH on 67/20 in top has round ends (PATHTYPE 1), which are not read (at byte *)"
+    odd_path "PATH on 67/20 in top has odd width 171, so its outline falls between database units (at byte *)"
     magnified "magnification 2.0 is not read (at byte *)"
     angle45 "reference turned by 45.0 degrees (at byte *)"
     two_tops "2 top structures (*), name the one to read"

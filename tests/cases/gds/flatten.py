@@ -18,6 +18,7 @@ with open(target, "w") as out:
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         name = f"{info.layer}/{info.datatype}"
+        out.write(f"layer {name}\n")
 
         # Write the merged area as rectangles
         region = db.Region(top.begin_shapes_rec(index))
@@ -27,13 +28,15 @@ with open(target, "w") as out:
             box = piece.bbox()
             out.write(f"area {name} {box.left} {box.bottom} {box.right} {box.top}\n")
 
-        # Write every placed shape as drawn, rectangles and texts only
+        # Write every placed shape as drawn, with paths by their points and width
         shapes = top.begin_shapes_rec(index)
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():
                 text = shape.text.transformed(shapes.trans())
                 out.write(f"text {name} {text.x} {text.y} {text.string}\n")
+            elif shape.is_path():
+                out.write(f"path {name} {shape.path.num_points()} {shape.path.width}\n")
             elif shape.is_box() or (shape.is_polygon() and shape.polygon.is_box()):
                 box = shape.bbox().transformed(shapes.trans())
                 out.write(f"box {name} {box.left} {box.bottom} {box.right} {box.top}\n")

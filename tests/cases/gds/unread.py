@@ -69,3 +69,21 @@ text = db.Text("A", db.Trans(db.Point(85, 500)))
 text.size = 50
 top.shapes(label).insert(text)
 write(layout, "sized_label")
+
+# Draw a path with one slanted segment
+layout, li1 = library()
+top = layout.create_cell("top")
+top.shapes(li1).insert(db.Path([db.Point(0, 0), db.Point(1000, 0), db.Point(1500, 500)], 170))
+write(layout, "slanted_path")
+
+# Draw a path with round ends, which KLayout writes as PATHTYPE 1
+layout, li1 = library()
+top = layout.create_cell("top")
+top.shapes(li1).insert(db.Path([db.Point(0, 0), db.Point(2000, 0)], 170, 85, 85, True))
+write(layout, "round_path")
+
+# Draw a path of odd width, whose edges fall half a unit off the grid
+layout, li1 = library()
+top = layout.create_cell("top")
+top.shapes(li1).insert(db.Path([db.Point(0, 0), db.Point(2000, 0)], 171))
+write(layout, "odd_path")
