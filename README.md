@@ -88,6 +88,10 @@ The keep-out of each layer, the profiles of logic and tap cells, the access shap
 pitch are all template values, listed with their reasons in `doc/template.md`. Tilqa reads the
 GDS that Magic writes, because that is the view DRC judges and the only one holding the implants
 that Magic generates, and it reads the kit's GDS layer numbers from Magic's tech file.
+Its GDS reader takes boundaries, boxes and Manhattan paths with flush, half-width or given end
+extensions (PATHTYPE 0, 2 and 4), so it also reads the kit's own cells. It stops with an error on
+anything it cannot turn into exact rectangles, such as a slanted edge, a round path end or a path
+of odd width, whose edges would fall between database units.
 
 To check the built library, or a few cells alone against the library's tap cell:
 
@@ -208,7 +212,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
-| `tests/gds.test` | the GDS reader against KLayout's own flattening, and every file it must refuse |
+| `tests/gds.test` | the GDS reader against KLayout's own flattening on a reference library, a path library and the kit's sky130_fd_sc_hd__ha_1, and every file it must refuse |
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
 | `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
 | `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
