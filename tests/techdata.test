@@ -37,13 +37,19 @@ set known {
     rule.licon.8 0.05 rule.licon.8a 0.08 rule.licon.11 0.055 rule.licon.14 0.19
     rule.li.1 0.17 rule.li.3 0.17 rule.li.5 0.08 rule.li.6 0.0561
     rule.met1.1 0.14 rule.met1.2 0.14 rule.met1.6 0.083
+    rule.met2.2 0.14 rule.met3.2 0.3 rule.met4.2 0.3 rule.met5.2 1.6
     rule.nsdm.1 0.38 rule.nsdm.2 0.38 rule.psdm.1 0.38 rule.psdm.2 0.38 rule.ct.2 0.19
-    rule.npc.1 0.27 rule.npc.2 0.27
+    rule.npc.1 0.27 rule.npc.2 0.27 rule.hvtp.2 0.38
+    rule.via.2 0.17 rule.via2.2 0.2 rule.via3.2 0.2 rule.via4.2 0.8
     gds.nwell 64/20 gds.diff 65/20 gds.tap 65/44 gds.psdm 94/20 gds.nsdm 93/44 gds.poly 66/20
     gds.licon 66/44 gds.npc 95/20 gds.li1 67/20 gds.li1.label 67/5 gds.li1.pin 67/16
     gds.mcon 67/44 gds.met1 68/20 gds.met1.label 68/5 gds.marker 81/4 gds.boundary 235/4
     gds.met1.pin 68/16 gds.nwell.label 64/5 gds.nwell.pin 64/16 gds.pwell.label 64/59
-    gds.pwell.pin 122/16
+    gds.pwell.pin 122/16 gds.hvtp 78/44 gds.via 68/44 gds.met2 69/20 gds.via2 69/44 gds.met3 70/20
+    gds.via3 70/44 gds.met4 71/20 gds.via4 71/44 gds.met5 72/20 gds.diff.label 65/6 gds.diff.pin 65/16
+    gds.tap.label 65/5 gds.poly.label 66/5 gds.poly.pin 66/16 gds.poly.short 66/15
+    gds.met2.label 69/5 gds.met2.pin 69/16 gds.met3.label 70/5 gds.met3.pin 70/16
+    gds.met4.label 71/5 gds.met4.pin 71/16 gds.met5.label 72/5 gds.met5.pin 72/16 gds.diode 81/23
 }
 
 # Compare key and value pairs, numbers to 1e-9
@@ -230,6 +236,10 @@ set moves {
     rule.met1.1 { 140 } { 145 } 0.145
     rule.met1.2 { 140 } { 145 } 0.145
     rule.met1.6 { 83000 } { 83025 } 0.083025
+    rule.met2.2 { 140 } { 145 } 0.145
+    rule.met3.2 { 300 } { 305 } 0.305
+    rule.met4.2 { 300 } { 305 } 0.305
+    rule.met5.2 { 1600 } { 1605 } 1.605
     rule.nsdm.1 (0.38, (0.385, 0.385
     rule.nsdm.2 (0.38, (0.385, 0.385
     rule.psdm.1 (0.38, (0.385, 0.385
@@ -237,6 +247,11 @@ set moves {
     rule.ct.2 (0.19, (0.195, 0.195
     rule.npc.1 (0.27, (0.275, 0.275
     rule.npc.2 (0.27, (0.275, 0.275
+    rule.hvtp.2 (0.38, (0.385, 0.385
+    rule.via.2 (0.17, (0.175, 0.175
+    rule.via2.2 (0.2, (0.205, 0.205
+    rule.via3.2 (0.2, (0.205, 0.205
+    rule.via4.2 (0.8, (0.805, 0.805
     gds.nwell {64 20} {64 21} 64/21
     gds.diff {65 20} {65 21} 65/21
     gds.tap {65 44} {65 45} 65/45
@@ -258,6 +273,30 @@ set moves {
     gds.nwell.pin {64 16} {64 17} 64/17
     gds.pwell.label {64 59} {64 58} 64/58
     gds.pwell.pin {122 16} {122 17} 122/17
+    gds.hvtp {78 44} {78 45} 78/45
+    gds.via {68 44} {68 45} 68/45
+    gds.met2 {69 20} {69 21} 69/21
+    gds.via2 {69 44} {69 45} 69/45
+    gds.met3 {70 20} {70 21} 70/21
+    gds.via3 {70 44} {70 45} 70/45
+    gds.met4 {71 20} {71 21} 71/21
+    gds.via4 {71 44} {71 45} 71/45
+    gds.met5 {72 20} {72 21} 72/21
+    gds.diff.label {65 6} {65 7} 65/7
+    gds.diff.pin {65 16} {65 17} 65/17
+    gds.tap.label {65 5} {65 7} 65/7
+    gds.poly.label {66 5} {66 6} 66/6
+    gds.poly.pin {66 16} {66 17} 66/17
+    gds.poly.short {66 15} {66 14} 66/14
+    gds.met2.label {69 5} {69 6} 69/6
+    gds.met2.pin {69 16} {69 17} 69/17
+    gds.met3.label {70 5} {70 6} 70/6
+    gds.met3.pin {70 16} {70 17} 70/17
+    gds.met4.label {71 5} {71 6} 71/6
+    gds.met4.pin {71 16} {71 17} 71/17
+    gds.met5.label {72 5} {72 6} 72/6
+    gds.met5.pin {72 16} {72 17} 72/17
+    gds.diode {81 23} {81 24} 81/24
 }
 foreach {key old new value} $moves {
     test techdata-move-$key "$key moved to $value is read from the file" -body {
@@ -360,6 +399,21 @@ set failures [list \
     missing-rule {{tech "" "(poly.1a)" "(poly.1b)"}} {} \
         "techdata: [quote [fake tech]]: rule poly.1a not found in the drc section" \
     missing-deck-rule {{deck "" {"ct.2"} {"ct.2b"}}} {} "techdata: [quote [fake deck]]: rule ct.2 not found" \
+    garbled-hvtp {{rule.hvtp.2 (0.38, (0.3B,}} {} \
+        "techdata: [quote [fake deck]]:[line_read rule.hvtp.2]: cannot read rule hvtp.2 from *" \
+    missing-hvtp {{deck "" {"hvtp.2"} {"hvtp.2b"}}} {} "techdata: [quote [fake deck]]: rule hvtp.2 not found" \
+    garbled-via4 {{rule.via4.2 (0.8, (O.8,}} {} \
+        "techdata: [quote [fake deck]]:[line_read rule.via4.2]: cannot read rule via4.2 from *" \
+    unread-via4 {{rule.via4.2 .polygons.output .merged.output}} {} \
+        "techdata: [quote [fake deck]]:[line_read rule.via4.2]: cannot read rule via4.2 from *" \
+    garbled-met5 {{rule.met5.2 " 1600 " " 16OO "}} {} \
+        "techdata: [quote [fake tech]]:[line_read rule.met5.2]: cannot read rule met5.2 from *" \
+    missing-met2 {{tech "" "(met2.2)" "(met2.2b)"}} {} \
+        "techdata: [quote [fake tech]]: rule met2.2 not found in the drc section" \
+    garbled-hvtp-calma {{gds.hvtp {78 44} {78 4y}}} {} \
+        "techdata: [quote [fake tech]]:[line_read gds.hvtp]: cannot read \"calma 78 4y\"" \
+    missing-hvtp-calma {{tech "layer HVTP" "calma" "gdsname"}} {} \
+        "techdata: [quote [fake tech]]: layer HVTP has no single calma line in cifoutput style gdsii" \
     missing-layer {{lef "" "LAYER met2" "LAYER met9"} {lef "" "END met2" "END met9"}} {} \
         "techdata: [quote [fake lef]]: no LAYER met2" \
     missing-reach {{tech "" "templayer ntap_reach" "templayer ntap_range"}} {} \

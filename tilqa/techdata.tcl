@@ -12,11 +12,11 @@ namespace eval techdata {
         poly.1a poly.2 poly.4 poly.7 poly.8
         licon.1 licon.2 licon.5a licon.5c licon.7 licon.8 licon.8a licon.11 licon.14
         li.1 li.3 li.5 li.6
-        met1.1 met1.2 met1.6
+        met1.1 met1.2 met1.6 met2.2 met3.2 met4.2 met5.2
     }
 
     # Rules read from the KLayout deck
-    variable klayoutRules {nsdm.1 nsdm.2 psdm.1 psdm.2 ct.2 npc.1 npc.2}
+    variable klayoutRules {nsdm.1 nsdm.2 psdm.1 psdm.2 ct.2 npc.1 npc.2 hvtp.2 via.2 via2.2 via3.2 via4.2}
 
     # Routing layers and the count of numbers in their PITCH and OFFSET
     variable lefLayers {li1 2 met1 1 met2 1}
@@ -26,7 +26,11 @@ namespace eval techdata {
         nwell NWELL  diff DIFF  tap TAP  psdm PSDM  nsdm NSDM  poly POLY  licon CONT  npc NPC
         li1 LI  li1.label LITXT  li1.pin LIPIN  mcon MCON  met1 MET1  met1.label MET1TXT
         met1.pin MET1PIN  nwell.label WELLTXT  nwell.pin WELLPIN  pwell.label SUBTXT
-        pwell.pin SUBPIN  marker STDCELL  boundary BOUND
+        pwell.pin SUBPIN  marker STDCELL  boundary BOUND  hvtp HVTP  via VIA1  met2 MET2  via2 VIA2
+        met3 MET3  via3 VIA3  met4 MET4  via4 VIA4  met5 MET5  diff.label DIFFTXT  diff.pin DIFFPIN
+        tap.label TAPTXT  poly.label POLYTXT  poly.pin POLYPIN  poly.short POLYSHORT  met2.label MET2TXT
+        met2.pin MET2PIN  met3.label MET3TXT  met3.pin MET3PIN  met4.label MET4TXT  met4.pin MET4PIN
+        met5.label MET5TXT  met5.pin MET5PIN  diode DIODE
     }
 
     # Cut layers, whose WIDTH alone is read
@@ -535,7 +539,7 @@ proc techdata::read_klayout {path} {
         if {[string index [string trim $text] 0] eq "#"
                 || ![regexp {\.output\(\s*"([^"]+)"} $text -> name]
                 || $name ni $klayoutRules || [dict exists $found $name]} continue
-        if {![regexp {\.(space|width|separation|notch|isolated)\(([^()]*)\)\s*\.output\(} $text -> check arguments]} {
+        if {![regexp {\.(space|width|separation|notch|isolated)\(([^()]*)\)(?:\.polygons)?\s*\.output\(} $text -> check arguments]} {
             fail $path $number "cannot read rule $name from \"[string trim $text]\""
         }
         set token [string trim [lindex [split $arguments ,] 0]]
