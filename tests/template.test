@@ -66,6 +66,65 @@ test template-keepouts {edge keep-outs against the halved rules} -body {
     lmap layer {diff poly licon npc li1 mcon met1 nwell nsdm psdm} {template::get keepout.$layer}
 } -result {0.135 0.105 0.085 0.135 0.085 0.095 0.07 0.635 0.19 0.19}
 
+# hvtp.2 0.38 / 2 = 0.19, via.2 0.17 / 2 = 0.085, via4.2 0.8 / 2 = 0.4, met5.2 1.6 / 2 = 0.8
+test template-keepouts-upper {keep-outs of hvtp, the vias and the upper metals} -body {
+    lmap layer {hvtp via met2 via2 met3 via3 met4 via4 met5} {template::get keepout.$layer}
+} -result {0.19 0.085 0.07 0.1 0.15 0.1 0.15 0.4 0.8}
+
+# 0.385 / 2 = 0.1925 rounds up to 0.195
+test template-keepout-hvtp-rounded {an hvtp.2 of 0.385 um gives a keep-out of 0.195 um} -body {
+    template::load -pdk_root [fake_kit deck {hvtp.space\(0.38,} {hvtp.space(0.385,}]
+    list [template::get keepout.hvtp] [template::reason keepout.hvtp]
+} -result {0.195 {half of hvtp.2 (0.385 um), rounded up to the grid}}
+
+test template-hvtp-garbled {an unreadable hvtp.2 stops the load} -body {
+    template::load -pdk_root [fake_kit deck {hvtp.space\(0.38,} {hvtp.space(0.3B,}]
+} -returnCodes error -match glob -result "techdata: *sky130A_mr.drc:*: cannot read rule hvtp.2 from *"
+
+test template-hvtp-missing {a kit without hvtp.2 stops the load} -body {
+    template::load -pdk_root [fake_kit deck {output\("hvtp.2"} {output("hvtp.2x"}]
+} -returnCodes error -match glob -result "techdata: *sky130A_mr.drc: rule hvtp.2 not found"
+
+# Layers the edges check passes over
+test template-unjudged {boundaries, text, markers, labels and pins are listed with their numbers} -body {
+    template::load -pdk_root $realRoot
+    set found {}
+    foreach entry [template::unjudged] {
+        lassign $entry name gds reason
+        if {$name in {pr_boundary boundary text diode poly.short met5.short li1.label met1.pin pwell.pin}} {
+            lappend found $name $gds
+        }
+        if {$reason eq ""} {
+            lappend found $name "no reason"
+        }
+    }
+    set found
+} -result {pr_boundary 235/4 boundary 236/0 text 83/44 diode 81/23 poly.short 66/15 met5.short 72/15 li1.label 67/5 met1.pin 68/16 pwell.pin 122/16}
+
+test template-unjudged-garbled {a layer passed over without a GDS number is refused} -body {
+    template::unjudge text 83/4x "free text"
+} -returnCodes error -result "template: layer text has no GDS number ('83/4x')"
+
+test template-unjudged-unknown-key {a layer passed over by an unknown tech-data key is refused} -body {
+    template::unjudge text gds.text "free text"
+} -returnCodes error -result "techdata: unknown key gds.text"
+
+# The marker key against the kit's STDCELL layer
+test template-marker-kit {marker.layer agrees with the kit's areaid.standardc} -body {
+    list [template::get marker.layer] [techdata::get gds.marker]
+} -result {81/4 81/4}
+
+test template-marker-mismatch {a kit whose STDCELL layer is not marker.layer stops the load} -body {
+    template::load -pdk_root [fake_kit tech {(layer STDCELL scnfet[^\n]*\n[^\n]*\n[^\n]*\n\s*calma) 81 4} {\1 81 3}]
+} -returnCodes error -match glob -result "template: marker.layer 81/4 differs from the kit's areaid.standardc layer 81/3 (STDCELL at *sky130A.tech:*)"
+
+test template-drawing-values {values no check reads say so} -body {
+    template::load -pdk_root $realRoot
+    lmap key {rail.contact_pitch device.min_width} {
+        string match "*, a drawing value that no Tilqa check reads" [template::reason $key]
+    }
+} -result {1 1}
+
 # Tap pitch by hand: floor(2 x 15.0 / 0.46) = floor(65.2) = 65 sites
 test template-tap-pitch {tap pitch from the kit's latch-up reach} -body {
     template::get tap.pitch_sites

@@ -60,16 +60,38 @@ proc template::keys {{pattern *}} {
     return [lsort [array names value $pattern]]
 }
 
+# Layers the edges check passes over, each {name gds reason}
+proc template::unjudged {} {
+    variable unjudged
+    if {![info exists unjudged]} {
+        error "template: no template is loaded"
+    }
+    return $unjudged
+}
+
+# Add a layer to pass over, by tech-data key or by GDS number
+proc template::unjudge {name source reason} {
+    variable unjudged
+    if {[string match gds.* $source]} {
+        set source [techdata::get $source]
+    } elseif {![regexp {^\d+/\d+$} $source]} {
+        error "template: layer $name has no GDS number ('$source')"
+    }
+    lappend unjudged [list $name $source $reason]
+}
+
 # Read the kit and fix every value
 proc template::load {args} {
     variable value
     variable why
+    variable unjudged
     array unset value
     array unset why
+    set unjudged {}
     techdata::load {*}$args
 
     # Site and tracks
-    set_value site.name tilqa12t "own site of the library"
+    set_value site.name tilqa12t "own site of the library, which every cell's LEF SITE must name"
     set_value site.width 0.46 "one vertical li1 and met2 pitch of the kit's tech LEF"
     set_value tracks 12 "twelve horizontal pitches per row"
     set_value track.pitch_y [techdata::get li1.pitch_y] "li1 and met1 pitch of the kit's tech LEF"
@@ -83,7 +105,7 @@ proc template::load {args} {
     # Rails
     set_value rail.met1_width 0.48 "met1 rail, centred on the cell's top and bottom edges"
     set_value rail.li1_width [techdata::get li1.width] "li1 rail under the met1 rail, at the li1 minimum width"
-    set_value rail.contact_pitch $value(site.width) "one mcon on every vertical track of each rail"
+    set_value rail.contact_pitch $value(site.width) "one mcon on every vertical track of each rail, a drawing value that no Tilqa check reads"
 
     # Wells, frozen by the release-1 cells
     set_value nwell.y1 1.91 \
@@ -116,7 +138,7 @@ proc template::load {args} {
         "psdm along the VPWR rail at its minimum width, for the same reason as the nsdm strip"
 
     # Devices and marker
-    set_value device.min_width 0.42 "a narrower standard-cell nfet extracts as special_nfet_01v8"
+    set_value device.min_width 0.42 "a narrower standard-cell nfet extracts as special_nfet_01v8, a drawing value that no Tilqa check reads"
     set_value marker.layer 81/4 "areaid.standardc over the boundary"
 
     # Pins and access
@@ -128,11 +150,27 @@ proc template::load {args} {
     # Side-edge keep-outs, half of each spacing rule rounded up
     foreach {layer rule} {
         diff diff/tap.3  poly poly.2  licon licon.2  npc npc.2  li1 li.3  mcon ct.2  met1 met1.2
-        nwell nwell.2a  nsdm nsdm.1  psdm psdm.1
+        nwell nwell.2a  nsdm nsdm.1  psdm psdm.1  hvtp hvtp.2  via via.2  met2 met2.2  via2 via2.2
+        met3 met3.2  via3 via3.2  met4 met4.2  via4 via4.2  met5 met5.2
     } {
         set half [ceil_grid [expr {[techdata::get rule.$rule] / 2.0}]]
         set_value keepout.$layer $half "half of $rule ([techdata::get rule.$rule] um), rounded up to the grid"
     }
+
+    # Layers with no rule across a side edge
+    unjudge pr_boundary gds.boundary "placement boundary that Magic writes over the abutment box, which no rule spaces"
+    unjudge boundary 236/0 "cell boundary in the kit's own GDS, which no rule spaces"
+    unjudge text 83/44 "free text (text.drawing), which no rule spaces"
+    unjudge diode gds.diode "marks a diode for extraction over diffusion, which keeps its own keep-out"
+    unjudge poly.short gds.poly.short "marks a poly resistor for extraction over poly, which keeps its own keep-out"
+    unjudge met5.short 72/15 "marks met5 for extraction over met5, which keeps its own keep-out"
+    foreach layer {nwell pwell diff tap poly li1 met1 met2 met3 met4 met5} {
+        unjudge $layer.label gds.$layer.label "label text on $layer, which no rule spaces"
+    }
+    foreach layer {nwell diff poly li1 met1 met2 met3 met4 met5} {
+        unjudge $layer.pin gds.$layer.pin "pin purpose over drawn $layer, which keeps its own keep-out"
+    }
+    unjudge pwell.pin gds.pwell.pin "pin purpose of the substrate, which has no drawn layer"
 
     # Tap pitch from the latch-up reach
     set reach [techdata::get latchup]
@@ -165,6 +203,10 @@ proc template::check {} {
     }
     if {$value(tap.pitch_sites) < 2} {
         error "template: latch-up reach [techdata::get latchup] um leaves no room between taps"
+    }
+    if {$value(marker.layer) ne [techdata::get gds.marker]} {
+        error "template: marker.layer $value(marker.layer) differs from the kit's areaid.standardc layer\
+            [techdata::get gds.marker] (STDCELL at [techdata::source_of gds.marker])"
     }
     set pad_area [expr {$value(access.pad_x) * $value(access.pad_y)}]
     if {$pad_area < [techdata::get rule.met1.6] - 1e-9} {
