@@ -26,13 +26,12 @@ proc make_view {name class sites} {
     }
     foreach shape [template::profile $class] {
         lassign $shape layer y1 y2 overhang
-        if {$layer eq "marker"} continue
         set over [expr {round($overhang * 1000)}]
         dict lappend layers $layer [list [expr {-$over}] [expr {round($y1 * 1000)}] \
             [expr {$width + $over}] [expr {round($y2 * 1000)}]]
     }
-    return [dict create name $name class $class sites $sites dbu $dbu width $width height 4080 \
-        layers $layers present {68/20 67/20 64/20 93/44 94/20} labels {} metal_labels {} pins {} gds none]
+    return [dict create name $name class $class sites $sites dbu $dbu frame {} width $width height 4080 \
+        layers $layers present {68/20 67/20 64/20 93/44 94/20 81/4} labels {} metal_labels {} pins {} gds none]
 }
 
 proc add {view layer args} {
@@ -131,11 +130,48 @@ test edges-tap-diffusion {tap diffusion counts as diffusion} -body {
     status [check::edges [add [make_view cell logic 3] tap {130 500 300 900}]]
 } -result fail
 
+# hvi (75/20) has neither a keep-out nor a place on the list of layers passed over
 test edges-unknown-layer {shapes on a layer the check does not judge fail} -body {
     set view [make_view cell logic 3]
-    dict lappend view present 69/20
+    dict lappend view present 75/20
     dict get [check::edges $view] text
-} -result {shapes on GDS layer 69/20, which the edges check does not judge}
+} -result {shapes on GDS layer 75/20, which the edges check does not judge}
+
+test edges-unjudged-text {text.drawing passes and is named as not judged} -body {
+    set view [make_view cell logic 3]
+    dict lappend view present 83/44
+    set result [check::edges $view]
+    list [status $result] [regexp {; not judged: text \(83/44\)$} [dict get $result text]]
+} -result {pass 1}
+
+test edges-unjudged-boundaries {both boundary layers pass and are named} -body {
+    set view [make_view cell logic 3]
+    dict lappend view present 235/4 236/0
+    set result [check::edges $view]
+    list [status $result] [regexp {not judged: pr_boundary \(235/4\), boundary \(236/0\)} [dict get $result text]]
+} -result {pass 1}
+
+test edges-unjudged-with-unknown {an unknown layer still fails beside a layer passed over} -body {
+    set view [make_view cell logic 3]
+    dict lappend view present 83/44 75/20
+    set result [check::edges $view]
+    list [status $result] [dict get $result text]
+} -result {fail {shapes on GDS layer 75/20, which the edges check does not judge; not judged: text (83/44)}}
+
+# hvtp.2 is 0.38 um, so the keep-out is 0.38 / 2 = 0.19 um
+test edges-hvtp-at-limit {hvtp exactly 0.19 um from an edge passes} -body {
+    set result [check::edges [add [make_view cell logic 3] hvtp {190 2000 1190 4080}]]
+    list [status $result] [dict get $result figures]
+} -result {pass {layer hvtp side left distance_um 0.19 keepout_um 0.19}}
+
+test edges-hvtp-past-limit {hvtp 0.185 um from an edge fails} -body {
+    set result [check::edges [add [make_view cell logic 3] hvtp {190 2000 1195 4080}]]
+    list [status $result] [dict get $result text]
+} -result {fail {hvtp at x 1.19 to 1.195, y 2 to 4.08 lies within 0.19 um of the right edge and is not in the logic profile}}
+
+test edges-met2-past-limit {met2 0.065 um from an edge fails} -body {
+    status [check::edges [add [make_view cell logic 3] met2 {65 1000 205 2000}]]
+} -result fail
 
 test edges-rail-short {a met1 rail ending 0.005 um short fails} -body {
     set view [make_view cell logic 3]
@@ -143,9 +179,72 @@ test edges-rail-short {a met1 rail ending 0.005 um short fails} -body {
     status [check::edges [replace $view met1 {*}$rails]]
 } -result fail
 
+# inv_1's met1 keep-out strips end at 0.07 and 1.31 um, so the narrowed part
+# lies wholly between them
+proc narrowed {layer cut} {
+    set view [built inv_1]
+    dict set view layers $layer [geom::subtract [dict get $view layers $layer] [list $cut]]
+    return [check::edges $view]
+}
+
+test edges-rail-clean {inv_1's rails as drawn pass} -body {
+    status [check::edges [built inv_1]]
+} -result pass
+
+test edges-vgnd-narrowed {VGND met1 one grid step narrow from x 0.07 to 1.31 fails} -body {
+    set result [narrowed met1 {70 235 1310 240}]
+    list [status $result] [dict get $result text]
+} -result {fail {met1 of the logic profile is not drawn at x 0.07 to 1.31, y 0.235 to 0.24; not judged: pwell.pin (122/16), pr_boundary (235/4), nwell.pin (64/16), li1.pin (67/16), met1.pin (68/16)}}
+
+test edges-vpwr-narrowed {VPWR met1 one grid step narrow from x 0.07 to 1.31 fails} -body {
+    status [narrowed met1 {70 3840 1310 3845}]
+} -result fail
+
+test edges-li1-narrowed {VGND li1 one grid step narrow from x 0.07 to 1.31 fails} -body {
+    status [narrowed li1 {70 80 1310 85}]
+} -result fail
+
+# li1's keep-out strips end at 0.085 and 1.295 um
+test edges-li1-narrowed-inside {VPWR li1 one grid step narrow between its strips fails} -body {
+    set result [narrowed li1 {85 3995 1295 4000}]
+    list [status $result] [string match "li1 of the logic profile is not drawn at x 0.085 to 1.295, y 3.995 to 4*" \
+        [dict get $result text]]
+} -result {fail 1}
+
 test edges-rail-strap {a li1 strap leaving the rail away from the edges passes} -body {
     status [check::edges [add [make_view cell logic 3] li1 {575 0 745 1050}]]
 } -result pass
+
+# Marker
+test edges-marker-short {a marker one grid step short of the right edge fails} -body {
+    set result [check::edges [replace [make_view cell logic 3] marker {0 0 1375 4080}]]
+    list [status $result] [dict get $result text]
+} -result {fail {marker of the logic profile is not drawn at x 1.375 to 1.38, y 0 to 4.08}}
+
+test edges-marker-low {a marker one grid step short of the top edge fails} -body {
+    status [check::edges [replace [make_view cell logic 3] marker {0 0 1380 4075}]]
+} -result fail
+
+test edges-marker-long {a marker one grid step past the right edge fails} -body {
+    set result [check::edges [replace [make_view cell logic 3] marker {0 0 1385 4080}]]
+    list [status $result] [dict get $result text]
+} -result {fail {marker at x 1.38 to 1.385, y 0 to 4.08 is not in the logic profile}}
+
+test edges-marker-missing {a cell with no marker fails} -body {
+    status [check::edges [replace [make_view cell logic 3] marker]]
+} -result fail
+
+test edges-marker-tap {tap_1's marker passes} -body {
+    list [dict get [built tap_1] layers marker] [status [check::edges [built tap_1]]]
+} -result {{{0 0 460 4080}} pass}
+
+# The view takes the marker from the template's key, not from the kit's own
+test edges-marker-key {a marker.layer that names another layer finds no marker in inv_1} -body {
+    set template::value(marker.layer) 81/3
+    status [check::edges [built inv_1]]
+} -cleanup {
+    set template::value(marker.layer) 81/4
+} -result fail
 
 # The nearest shape is the least distance, whichever order the shapes come in
 test edges-nearest-order {the least distance is kept in both orders} -body {
@@ -240,9 +339,9 @@ test taps-pdiff {p-diffusion is measured from the n-well tap} -body {
 
 test taps-no-ntap {a tap cell without an n-well tap contact fails} -body {
     set view [replace [tap_view] licon {145 670 315 840}]
-    set result [lindex [check::taps $view [list [logic_view {535 400 1215 1050}]]] 0]
-    list [status $result] [dict get $result text]
-} -result {fail {tap has 1 substrate and 0 n-well tap contacts; it needs both}}
+    set results [check::taps $view [list [logic_view {535 400 1215 1050}]]]
+    lmap result $results {list [status $result] [dict get $result text]}
+} -result {{fail {tap has 1 substrate and 0 n-well tap contacts; it needs both}} {error {no tap cell to judge against: tap has 1 substrate and 0 n-well tap contacts; it needs both}}}
 
 test taps-contact-off-tap {a contact off the tap diffusion is not a tap contact} -body {
     set view [replace [tap_view] tap {145 3050 315 3510}]
@@ -287,6 +386,70 @@ test taps-built {every built logic cell passes against tap_1} -body {
     set views [lmap cell {inv_1 maj3_1 celem2k_1 buf_2 conb_1 fill_1 fill_2} {built $cell}]
     lmap result [check::taps [built tap_1] $views] {status $result}
 } -result {pass pass pass pass pass pass pass pass}
+
+# Site, height and width against the template
+proc misfit_view {cell changes} {
+    set macros [lef::read build/lef/$cell.lef]
+    foreach {key value} $changes {
+        dict set macros $cell $key $value
+    }
+    return [check::view build/gds/$cell.gds $macros]
+}
+
+proc every_check {view} {
+    set found {}
+    foreach name {wells edges grid pins} {
+        set result [check::cell $name $view]
+        lappend found [list $name [status $result] [dict get $result text]]
+    }
+    return $found
+}
+
+test frame-two-rows {a cell two rows high fails every check with both heights} -body {
+    every_check [misfit_view inv_1 {size {1.38 8.16}}]
+} -result {{wells fail {does not fit the tilqa12t site (height 8.16 um, template 4.08 um)}} {edges fail {does not fit the tilqa12t site (height 8.16 um, template 4.08 um)}} {grid fail {does not fit the tilqa12t site (height 8.16 um, template 4.08 um)}} {pins fail {does not fit the tilqa12t site (height 8.16 um, template 4.08 um)}}}
+
+test frame-height-past {a height 0.005 um past the row fails} -body {
+    lsort -unique [lmap result [every_check [misfit_view inv_1 {size {1.38 4.085}}]] {lindex $result 1}]
+} -result fail
+
+test frame-site {a cell on another site fails every check with both names} -body {
+    lsort -unique [lmap result [every_check [misfit_view inv_1 {site unithd}]] {lrange $result 1 2}]
+} -result {{fail {does not fit the tilqa12t site (SITE unithd, template tilqa12t)}}}
+
+test frame-no-site {a cell with no SITE fails} -body {
+    dict get [check::cell wells [misfit_view inv_1 {site {}}]] text
+} -result {does not fit the tilqa12t site (no SITE, template tilqa12t)}
+
+test frame-width-past {a width 0.005 um past three sites fails} -body {
+    lsort -unique [lmap result [every_check [misfit_view inv_1 {size {1.385 4.08}}]] {lrange $result 1 2}]
+} -result {{fail {does not fit the tilqa12t site (width 1.385 um, not a whole number of 0.46 um sites)}}}
+
+test frame-width-short {a width 0.005 um short of three sites fails} -body {
+    status [check::cell edges [misfit_view inv_1 {size {1.375 4.08}}]]
+} -result fail
+
+test frame-correct {inv_1 as built fits and passes} -body {
+    set view [built inv_1]
+    list [dict get $view frame] [lmap name {wells edges grid} {status [check::cell $name $view]}]
+} -result {{} {pass pass pass}}
+
+# The kit's own inv_1 macro, given to the project's inv_1 layout
+test frame-kit-macro {the kit's unithd inv_1 macro fails with every mismatch} -body {
+    set kit [lef::read [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
+    set macros [dict create inv_1 [dict get $kit sky130_fd_sc_hd__inv_1]]
+    dict get [check::cell edges [check::view build/gds/inv_1.gds $macros]] text
+} -result {does not fit the tilqa12t site (SITE unithd, template tilqa12t; height 2.72 um, template 4.08 um)}
+
+test frame-taps-cell {a cell two rows high fails the taps check while the others are judged} -body {
+    set views [list [misfit_view inv_1 {size {1.38 8.16}}] [built maj3_1]]
+    lmap result [check::taps [built tap_1] $views] {list [dict get $result cell] [status $result]}
+} -result {{tap_1 pass} {inv_1 fail} {maj3_1 pass}}
+
+test frame-taps-tap {a tap cell on another site fails, and every other cell cannot be judged} -body {
+    set results [check::taps [misfit_view tap_1 {site unithd}] [list [built inv_1] [built maj3_1]]]
+    lmap result $results {list [dict get $result cell] [status $result] [dict get $result text]}
+} -result {{tap_1 fail {tap_1 does not fit the tilqa12t site (SITE unithd, template tilqa12t)}} {inv_1 error {no tap cell to judge against: tap_1 does not fit the tilqa12t site (SITE unithd, template tilqa12t)}} {maj3_1 error {no tap cell to judge against: tap_1 does not fit the tilqa12t site (SITE unithd, template tilqa12t)}}}
 
 # Views of built files
 test view-classes {tap_1 reads as a tap and inv_1 as logic} -body {

@@ -63,6 +63,24 @@ test check-no-macro {a GDS with no LEF macro is an error} -body {
     list $code [lindex [split $output \n] 0]
 } -result {1 {ERROR wells inv_1: no LEF macro for inv_1 (from build/gds/inv_1.gds)}}
 
+test check-two-rows {a cell two rows high fails every check asked while the others are judged} -body {
+    set channel [open build/lef/inv_1.lef]
+    set text [read $channel]
+    close $channel
+    set channel [open $scratch/inv_1.lef w]
+    puts -nonewline $channel [string map {"SIZE 1.380 BY 4.080" "SIZE 1.380 BY 8.160"} $text]
+    close $channel
+    lassign [tilqa check --only wells,edges,grid,taps --results $scratch/rows.json build/gds/inv_1.gds $scratch/inv_1.lef \
+        build/gds/maj3_1.gds build/lef/maj3_1.lef build/gds/tap_1.gds build/lef/tap_1.lef] code output
+    set data [results $scratch/rows.json]
+    set found [lmap result [dict get $data results] {
+        expr {[dict get $result cell] eq "inv_1" ? [list [dict get $result check] [dict get $result status]] : [continue]}
+    }]
+    list $code $found [lsort -unique [lmap result [dict get $data results] {
+        expr {[dict get $result cell] eq "inv_1" ? [continue] : [dict get $result status]}
+    }]] [lsearch -inline [split $output \n] "FAIL wells inv_1:*"]
+} -result {1 {{wells fail} {edges fail} {grid fail} {taps fail}} pass {FAIL wells inv_1: does not fit the tilqa12t site (height 8.16 um, template 4.08 um)}}
+
 test check-missing-tap {a missing tap cell makes the taps check an error} -body {
     lassign [tilqa check --only taps --tap $scratch/none.gds build/lef/tap_1.lef --results $scratch/notap.json \
         build/gds/inv_1.gds build/lef/inv_1.lef] code output

@@ -8,7 +8,8 @@ namespace eval check {
     # Layers of each keep-out, by their tech-data GDS keys
     variable keepoutLayers {
         diff {diff tap} poly poly licon licon npc npc li1 li1 mcon mcon met1 met1
-        nwell nwell nsdm nsdm psdm psdm
+        nwell nwell nsdm nsdm psdm psdm hvtp hvtp via via met2 met2 via2 via2
+        met3 met3 via3 via3 met4 met4 via4 via4 met5 met5
     }
 
     # Layers the wells check judges; the rest belong to the edges check
@@ -21,7 +22,9 @@ namespace eval check {
 # Build a cell view from its GDS and its LEF macro
 #
 # Lengths are kept in database units. The class is "tap" for a CORE
-# WELLTAP macro and "logic" for every other one.
+# WELLTAP macro and "logic" for every other one. A cell whose SITE, height
+# or width does not fit the template still gives a view, whose frame lists
+# each mismatch, so that every check asked for it can fail.
 proc check::view {gds_path macros} {
     set flat [gds::load $gds_path]
     set name [dict get $flat name]
@@ -35,6 +38,23 @@ proc check::view {gds_path macros} {
     set sites [expr {round($width / $site)}]
     set class [expr {[dict get $macro class] eq "CORE WELLTAP" ? "tap" : "logic"}]
 
+    # Compare the macro's site and size with the template
+    set frame {}
+    set wanted [template::get site.name]
+    set found [dict get $macro site]
+    if {$found eq ""} {
+        lappend frame "no SITE, template $wanted"
+    } elseif {$found ne $wanted} {
+        lappend frame "SITE $found, template $wanted"
+    }
+    set row [template::get site.height]
+    if {abs($height - $row) > 1e-6} {
+        lappend frame "height [template::clean $height] um, template $row um"
+    }
+    if {$sites < 1 || abs($width - $sites * $site) > 1e-6} {
+        lappend frame "width [template::clean $width] um, not a whole number of $site um sites"
+    }
+
     set layers [dict create]
     foreach key [techdata::keys] {
         if {[string match gds.* $key]} {
@@ -42,10 +62,11 @@ proc check::view {gds_path macros} {
             dict set layers $layer [gds::rects $flat [techdata::get $key]]
         }
     }
+    dict set layers marker [gds::rects $flat [template::get marker.layer]]
     set present [lsort -unique [lmap shape [dict get $flat shapes] {lindex $shape 0}]]
     set labels [gds::texts $flat [techdata::get gds.li1.label]]
     set metal_labels [gds::texts $flat [techdata::get gds.met1.label]]
-    return [dict create name $name class $class sites $sites dbu $dbu \
+    return [dict create name $name class $class sites $sites dbu $dbu frame $frame \
         width [to_db $dbu $width] height [to_db $dbu $height] \
         layers $layers present $present labels $labels metal_labels $metal_labels \
         pins [dict get $macro pins] gds $gds_path]
@@ -88,11 +109,29 @@ proc check::result {check cell status text {figures {}}} {
     return [dict create check $check cell $cell status $status text $text figures $figures]
 }
 
+# Text of a view that does not fit the site, or empty
+proc check::misfit {view} {
+    set frame [dict get $view frame]
+    if {![llength $frame]} {
+        return ""
+    }
+    return "does not fit the [template::get site.name] site ([join $frame {; }])"
+}
+
+# Run one cell check, which fails on a cell that does not fit the site
+proc check::cell {name view} {
+    set misfit [misfit $view]
+    if {$misfit ne ""} {
+        return [result $name [dict get $view name] fail $misfit]
+    }
+    return [check::$name $view]
+}
+
 # Compare one layer with its profile inside the keep-out strip of each side edge
 #
 # Returns a list of problems, each {side kind rect}, where kind is "extra"
 # for drawn area outside the profile and "missing" for profile area not drawn.
-proc check::strip_problems {view name} {
+proc check::strip_problems {view name {kinds {extra missing}}} {
     variable far
     set dbu [dict get $view dbu]
     set width [dict get $view width]
@@ -108,11 +147,33 @@ proc check::strip_problems {view name} {
         }
         set here [geom::clip $drawn {*}$window]
         set wanted [geom::clip $profile {*}$window]
-        foreach rect [geom::subtract $here $wanted] {
-            lappend problems [list $side extra $rect]
+        if {"extra" in $kinds} {
+            foreach rect [geom::subtract $here $wanted] {
+                lappend problems [list $side extra $rect]
+            }
         }
-        foreach rect [geom::subtract $wanted $here] {
-            lappend problems [list $side missing $rect]
+        if {"missing" in $kinds} {
+            foreach rect [geom::subtract $wanted $here] {
+                lappend problems [list $side missing $rect]
+            }
+        }
+    }
+    return $problems
+}
+
+# Compare one layer with its profile over the whole cell
+proc check::cell_problems {view name {kinds {extra missing}}} {
+    set drawn [layer $view $name]
+    set profile [profile $view $name]
+    set problems {}
+    if {"extra" in $kinds} {
+        foreach rect [geom::subtract $drawn $profile] {
+            lappend problems [list cell extra $rect]
+        }
+    }
+    if {"missing" in $kinds} {
+        foreach rect [geom::subtract $profile $drawn] {
+            lappend problems [list cell missing $rect]
         }
     }
     return $problems
@@ -121,12 +182,21 @@ proc check::strip_problems {view name} {
 proc check::describe {view name problem} {
     lassign $problem side kind rect
     set dbu [dict get $view dbu]
+    set class [dict get $view class]
     lassign [lmap value $rect {to_um $dbu $value}] x1 y1 x2 y2
-    set keepout [template::get keepout.$name]
-    if {$kind eq "extra"} {
-        return "$name at x $x1 to $x2, y $y1 to $y2 lies within $keepout um of the $side edge and is not in the [dict get $view class] profile"
+    switch -- $side/$kind {
+        cell/extra {
+            return "$name at x $x1 to $x2, y $y1 to $y2 is not in the $class profile"
+        }
+        cell/missing {
+            return "$name of the $class profile is not drawn at x $x1 to $x2, y $y1 to $y2"
+        }
+        left/extra - right/extra {
+            return "$name at x $x1 to $x2, y $y1 to $y2 lies within [template::get keepout.$name] um of the $side edge\
+                and is not in the $class profile"
+        }
     }
-    return "$name of the [dict get $view class] profile is not drawn at x $x1 to $x2, y $y1 to $y2 by the $side edge"
+    return "$name of the $class profile is not drawn at x $x1 to $x2, y $y1 to $y2 by the $side edge"
 }
 
 # Wells: n-well and implants match the class profile at both side edges
@@ -163,7 +233,10 @@ proc check::nearest {view name} {
     return $best
 }
 
-# Edges: no shape within its keep-out of a side edge, rails exactly as profiled
+# Edges: no shape within its keep-out of a side edge, rails and marker as profiled
+#
+# Extra area is judged only in the keep-out strips, because straps may leave
+# the rails inside the cell, but every part of a profiled rail must be drawn.
 proc check::edges {view} {
     variable keepoutLayers
     variable wellLayers
@@ -172,7 +245,8 @@ proc check::edges {view} {
     set tightest {}
     dict for {name keys} $keepoutLayers {
         if {$name in $wellLayers} continue
-        foreach problem [strip_problems $view $name] {
+        set found [concat [strip_problems $view $name extra] [cell_problems $view $name missing]]
+        foreach problem $found {
             lappend problems [describe $view $name $problem]
         }
 
@@ -185,22 +259,33 @@ proc check::edges {view} {
             }
         }
     }
-    # Refuse shapes on a layer this check does not judge
-    set known {}
-    foreach key [techdata::keys] {
-        if {[string match gds.* $key]} {
-            lappend known [techdata::get $key]
+
+    # Compare the marker over the whole cell
+    foreach problem [cell_problems $view marker] {
+        lappend problems [describe $view marker $problem]
+    }
+
+    # Name the layers passed over and refuse any other
+    set judged [list [template::get marker.layer]]
+    dict for {name keys} $keepoutLayers {
+        foreach key $keys {
+            lappend judged [techdata::get gds.$key]
         }
     }
+    set passed {}
     foreach layer [dict get $view present] {
-        if {$layer ni $known} {
-            lappend problems "shapes on GDS layer $layer, which the edges check does not judge"
+        if {$layer in $judged} continue
+        set entry [lsearch -inline -exact -index 1 [template::unjudged] $layer]
+        if {$entry ne ""} {
+            lappend passed "[lindex $entry 0] ($layer)"
+            continue
         }
+        lappend problems "shapes on GDS layer $layer, which the edges check does not judge"
     }
 
     set cell [dict get $view name]
     set figures {}
-    set text "no shape within its keep-out of a side edge, rails as profiled"
+    set text "no shape within its keep-out of a side edge, rails and marker as profiled"
     if {$tightest ne ""} {
         lassign $tightest name side distance margin
         set figures [dict create layer $name side $side distance_um [to_um $dbu $distance] \
@@ -208,7 +293,13 @@ proc check::edges {view} {
         append text "; nearest is $name, [to_um $dbu $distance] um from the $side edge\
             (keep-out [template::get keepout.$name] um)"
     }
+    if {[llength $passed]} {
+        append text "; not judged: [join $passed {, }]"
+    }
     if {[llength $problems]} {
+        if {[llength $passed]} {
+            lappend problems "not judged: [join $passed {, }]"
+        }
         return [result edges $cell fail [join $problems "; "] $figures]
     }
     return [result edges $cell pass $text $figures]
@@ -373,10 +464,21 @@ proc check::taps {tap_view views} {
     set tap_name [dict get $tap_view name]
     set tap_sites [dict get $tap_view sites]
 
-    lassign [tap_contacts $tap_view] ptap ntap
-    if {[llength $ptap] == 0 || [llength $ntap] == 0} {
-        return [list [result taps $tap_name fail \
-            "$tap_name has [llength $ptap] substrate and [llength $ntap] n-well tap contacts; it needs both"]]
+    # Judge the tap cell, and give every other cell an error without one
+    set misfit [misfit $tap_view]
+    if {$misfit eq ""} {
+        lassign [tap_contacts $tap_view] ptap ntap
+        if {[llength $ptap] == 0 || [llength $ntap] == 0} {
+            set misfit "has [llength $ptap] substrate and [llength $ntap] n-well tap contacts; it needs both"
+        }
+    }
+    if {$misfit ne ""} {
+        set results [list [result taps $tap_name fail "$tap_name $misfit"]]
+        foreach view $views {
+            if {[dict get $view class] eq "tap"} continue
+            lappend results [result taps [dict get $view name] error "no tap cell to judge against: $tap_name $misfit"]
+        }
+        return $results
     }
 
     set results [list [result taps $tap_name pass "serves as the tap, with [llength $ptap] substrate and\
@@ -384,6 +486,11 @@ proc check::taps {tap_view views} {
     foreach view $views {
         if {[dict get $view class] eq "tap"} continue
         set cell [dict get $view name]
+        set misfit [misfit $view]
+        if {$misfit ne ""} {
+            lappend results [result taps $cell fail $misfit]
+            continue
+        }
         if {[dict get $view dbu] != $dbu} {
             lappend results [result taps $cell error "database unit differs from $tap_name's"]
             continue

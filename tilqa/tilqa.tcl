@@ -114,7 +114,7 @@ proc tilqa::check {words} {
     foreach view $views {
         foreach name {wells edges grid pins} {
             if {$name ni $only} continue
-            if {[catch {check::$name $view} result]} {
+            if {[catch {check::cell $name $view} result]} {
                 set result [check::result $name [dict get $view name] error $result]
             }
             say $result
