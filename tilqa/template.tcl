@@ -139,7 +139,7 @@ proc template::load {args} {
 
     # Devices and marker
     set_value device.min_width 0.42 "a narrower standard-cell nfet extracts as special_nfet_01v8, a drawing value that no Tilqa check reads"
-    set_value marker.layer 81/4 "areaid.standardc over the boundary"
+    set_value marker.layer 81/4 "areaid.standardc over the boundary, which must be the kit's STDCELL layer"
 
     # Pins and access
     set_value pin.layer li1 "signal pins on li1 at track crossings"

@@ -25,7 +25,8 @@ lappend lines "The site is [template::get site.name], [template::get site.width]
 [template::get site.height] um, which is [template::get tracks] horizontal pitches of\
 [template::get track.pitch_y] um. Rows are flipped in pairs and share their rails, so every\
 shape near the top and bottom edges must also be legal against its own mirror image and against\
-a tap cell's mirror image."
+a tap cell's mirror image. A cell whose LEF SITE is not [template::get site.name], whose height is not\
+[template::get site.height] um or whose width is not a whole number of sites fails every Tilqa check."
 lappend lines ""
 lappend lines "## Values" ""
 lappend lines "| key | value (um) | reason |"
@@ -36,7 +37,10 @@ foreach key [template::keys] {
 lappend lines ""
 lappend lines "## Edge profiles" ""
 lappend lines "A shape of a profile spans the cell's whole width and reaches past each side edge by its\
-overhang. Any other shape on a layer with a spacing rule keeps the layer's keep-out from the side edges."
+overhang. Any other shape on a layer with a spacing rule keeps the layer's keep-out from the side edges.\
+The n-well and implants are compared with the profile inside the keep-out strips only. The met1 and li1\
+rails must be drawn over the whole width, and extra metal on them is judged inside the strips, so\
+straps may leave the rails within the cell. The marker must cover exactly the cell."
 lappend lines ""
 foreach class {logic tap} {
     lappend lines "| $class cells | y1 | y2 | overhang |"
@@ -48,6 +52,34 @@ foreach class {logic tap} {
     lappend lines ""
 }
 lappend lines "Fill cells keep the logic profile. The tap profile serves `tap_1`, which is also the end cap."
+lappend lines ""
+
+# List the layers passed over, and those named by number
+lappend lines "## Layers not judged at the edges" ""
+lappend lines "These layers have no rule across a side edge. The edges check names each of them that it finds\
+in a cell and judges nothing on it. A shape on a layer that is neither listed here nor given a keep-out\
+fails the edges check."
+lappend lines ""
+lappend lines "| layer | GDS | reason |"
+lappend lines "|---|---|---|"
+set kit_numbers {}
+foreach key [techdata::keys] {
+    if {[string match gds.* $key]} {
+        lappend kit_numbers [techdata::get $key]
+    }
+}
+set numbered {}
+foreach entry [template::unjudged] {
+    lassign $entry name gds reason
+    lappend lines "| $name | $gds | $reason |"
+    if {$gds ni $kit_numbers} {
+        lappend numbered $gds
+    }
+}
+lappend lines ""
+lappend lines "Every number is read from Magic's gdsii output style except [join [lrange $numbered 0 end-1] {, }]\
+and [lindex $numbered end], which Magic never writes. The template gives those as the kit's KLayout layer\
+properties name them."
 
 file mkdir [file dirname $output]
 set channel [open $output w]

@@ -3,7 +3,7 @@
 
 Every cell of the library is drawn on one template, held in `tilqa/template.tcl`. Each layout script, each Tilqa check and the LEF writer read their numbers from it, and the values that the kit already defines are read from the kit's own files when the template is loaded.
 
-The site is tilqa12t, 0.46 by 4.08 um, which is 12 horizontal pitches of 0.34 um. Rows are flipped in pairs and share their rails, so every shape near the top and bottom edges must also be legal against its own mirror image and against a tap cell's mirror image.
+The site is tilqa12t, 0.46 by 4.08 um, which is 12 horizontal pitches of 0.34 um. Rows are flipped in pairs and share their rails, so every shape near the top and bottom edges must also be legal against its own mirror image and against a tap cell's mirror image. A cell whose LEF SITE is not tilqa12t, whose height is not 4.08 um or whose width is not a whole number of sites fails every Tilqa check.
 
 ## Values
 
@@ -11,33 +11,42 @@ The site is tilqa12t, 0.46 by 4.08 um, which is 12 horizontal pitches of 0.34 um
 |---|---|---|
 | `access.pad_x` | 0.37 | met1 pad along the track, 0.0851 um^2 against met1.6's 0.083 |
 | `access.pad_y` | 0.23 | a taller pad comes under 0.14 um (met1.2) from the rails at tracks 1 and 10 |
-| `device.min_width` | 0.42 | a narrower standard-cell nfet extracts as special_nfet_01v8 |
+| `device.min_width` | 0.42 | a narrower standard-cell nfet extracts as special_nfet_01v8, a drawing value that no Tilqa check reads |
 | `grid` | 0.005 | MANUFACTURINGGRID of the kit's tech LEF |
 | `keepout.diff` | 0.135 | half of diff/tap.3 (0.27 um), rounded up to the grid |
+| `keepout.hvtp` | 0.19 | half of hvtp.2 (0.38 um), rounded up to the grid |
 | `keepout.li1` | 0.085 | half of li.3 (0.17 um), rounded up to the grid |
 | `keepout.licon` | 0.085 | half of licon.2 (0.17 um), rounded up to the grid |
 | `keepout.mcon` | 0.095 | half of ct.2 (0.19 um), rounded up to the grid |
 | `keepout.met1` | 0.07 | half of met1.2 (0.14 um), rounded up to the grid |
+| `keepout.met2` | 0.07 | half of met2.2 (0.14 um), rounded up to the grid |
+| `keepout.met3` | 0.15 | half of met3.2 (0.3 um), rounded up to the grid |
+| `keepout.met4` | 0.15 | half of met4.2 (0.3 um), rounded up to the grid |
+| `keepout.met5` | 0.8 | half of met5.2 (1.6 um), rounded up to the grid |
 | `keepout.npc` | 0.135 | half of npc.2 (0.27 um), rounded up to the grid |
 | `keepout.nsdm` | 0.19 | half of nsdm.1 (0.38 um), rounded up to the grid |
 | `keepout.nwell` | 0.635 | half of nwell.2a (1.27 um), rounded up to the grid |
 | `keepout.poly` | 0.105 | half of poly.2 (0.21 um), rounded up to the grid |
 | `keepout.psdm` | 0.19 | half of psdm.1 (0.38 um), rounded up to the grid |
+| `keepout.via` | 0.085 | half of via.2 (0.17 um), rounded up to the grid |
+| `keepout.via2` | 0.1 | half of via2.2 (0.2 um), rounded up to the grid |
+| `keepout.via3` | 0.1 | half of via3.2 (0.2 um), rounded up to the grid |
+| `keepout.via4` | 0.4 | half of via4.2 (0.8 um), rounded up to the grid |
 | `logic.nsdm.y1` | 0 | from the VGND rail centre |
 | `logic.nsdm.y2` | 1.91 | meets psdm at the n-well edge |
 | `logic.psdm.y1` | 1.91 | meets nsdm at the n-well edge |
 | `logic.psdm.y2` | 4.08 | to the VPWR rail centre |
-| `marker.layer` | 81/4 | areaid.standardc over the boundary |
+| `marker.layer` | 81/4 | areaid.standardc over the boundary, which must be the kit's STDCELL layer |
 | `nwell.overhang` | 0.19 | 0.19 um past each side edge, so abutted wells overlap and a pdiff half of diff/tap.3 from the edge is enclosed by 0.325 um |
 | `nwell.y1` | 1.91 | leaves ndiff up to 1.57 um (diff/tap.9) and pdiff from 2.09 um (diff/tap.8), so the p side gets 1.5 times the n side's height |
 | `nwell.y2` | 4.27 | 0.19 um past the VPWR edge, so flipped rows' wells overlap by 0.38 um |
 | `pin.access_count` | 2 | free track crossings each signal pin must reach |
 | `pin.layer` | li1 | signal pins on li1 at track crossings |
-| `rail.contact_pitch` | 0.46 | one mcon on every vertical track of each rail |
+| `rail.contact_pitch` | 0.46 | one mcon on every vertical track of each rail, a drawing value that no Tilqa check reads |
 | `rail.li1_width` | 0.17 | li1 rail under the met1 rail, at the li1 minimum width |
 | `rail.met1_width` | 0.48 | met1 rail, centred on the cell's top and bottom edges |
 | `site.height` | 4.08 | twelve pitches of 0.34 um |
-| `site.name` | tilqa12t | own site of the library |
+| `site.name` | tilqa12t | own site of the library, which every cell's LEF SITE must name |
 | `site.width` | 0.46 | one vertical li1 and met2 pitch of the kit's tech LEF |
 | `tap.nsdm.y1` | 2.29 | keeps 0.38 um to a neighbour's nsdm band |
 | `tap.nsdm.y2` | 3.7 | meets the psdm strip |
@@ -56,7 +65,7 @@ The site is tilqa12t, 0.46 by 4.08 um, which is 12 horizontal pitches of 0.34 um
 
 ## Edge profiles
 
-A shape of a profile spans the cell's whole width and reaches past each side edge by its overhang. Any other shape on a layer with a spacing rule keeps the layer's keep-out from the side edges.
+A shape of a profile spans the cell's whole width and reaches past each side edge by its overhang. Any other shape on a layer with a spacing rule keeps the layer's keep-out from the side edges. The n-well and implants are compared with the profile inside the keep-out strips only. The met1 and li1 rails must be drawn over the whole width, and extra metal on them is judged inside the strips, so straps may leave the rails within the cell. The marker must cover exactly the cell.
 
 | logic cells | y1 | y2 | overhang |
 |---|---|---|---|
@@ -83,3 +92,39 @@ A shape of a profile spans the cell's whole width and reaches past each side edg
 | psdm | 3.7 | 4.08 | 0 |
 
 Fill cells keep the logic profile. The tap profile serves `tap_1`, which is also the end cap.
+
+## Layers not judged at the edges
+
+These layers have no rule across a side edge. The edges check names each of them that it finds in a cell and judges nothing on it. A shape on a layer that is neither listed here nor given a keep-out fails the edges check.
+
+| layer | GDS | reason |
+|---|---|---|
+| pr_boundary | 235/4 | placement boundary that Magic writes over the abutment box, which no rule spaces |
+| boundary | 236/0 | cell boundary in the kit's own GDS, which no rule spaces |
+| text | 83/44 | free text (text.drawing), which no rule spaces |
+| diode | 81/23 | marks a diode for extraction over diffusion, which keeps its own keep-out |
+| poly.short | 66/15 | marks a poly resistor for extraction over poly, which keeps its own keep-out |
+| met5.short | 72/15 | marks met5 for extraction over met5, which keeps its own keep-out |
+| nwell.label | 64/5 | label text on nwell, which no rule spaces |
+| pwell.label | 64/59 | label text on pwell, which no rule spaces |
+| diff.label | 65/6 | label text on diff, which no rule spaces |
+| tap.label | 65/5 | label text on tap, which no rule spaces |
+| poly.label | 66/5 | label text on poly, which no rule spaces |
+| li1.label | 67/5 | label text on li1, which no rule spaces |
+| met1.label | 68/5 | label text on met1, which no rule spaces |
+| met2.label | 69/5 | label text on met2, which no rule spaces |
+| met3.label | 70/5 | label text on met3, which no rule spaces |
+| met4.label | 71/5 | label text on met4, which no rule spaces |
+| met5.label | 72/5 | label text on met5, which no rule spaces |
+| nwell.pin | 64/16 | pin purpose over drawn nwell, which keeps its own keep-out |
+| diff.pin | 65/16 | pin purpose over drawn diff, which keeps its own keep-out |
+| poly.pin | 66/16 | pin purpose over drawn poly, which keeps its own keep-out |
+| li1.pin | 67/16 | pin purpose over drawn li1, which keeps its own keep-out |
+| met1.pin | 68/16 | pin purpose over drawn met1, which keeps its own keep-out |
+| met2.pin | 69/16 | pin purpose over drawn met2, which keeps its own keep-out |
+| met3.pin | 70/16 | pin purpose over drawn met3, which keeps its own keep-out |
+| met4.pin | 71/16 | pin purpose over drawn met4, which keeps its own keep-out |
+| met5.pin | 72/16 | pin purpose over drawn met5, which keeps its own keep-out |
+| pwell.pin | 122/16 | pin purpose of the substrate, which has no drawn layer |
+
+Every number is read from Magic's gdsii output style except 236/0, 83/44 and 72/15, which Magic never writes. The template gives those as the kit's KLayout layer properties name them.
