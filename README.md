@@ -80,14 +80,19 @@ at a time, so that a new variant can be judged before it is placed beside the li
 | grid | drc (the kit deck's off-grid rules), lef (width a whole number of sites) | grid | every signal pin's label on li1 lies on a track crossing |
 | wells and taps | drc (LU.2, LU.3, nwell.4 with tap_1 beside the cell), routed | wells | within each side edge's keep-out strip, n-well, nsdm and psdm are exactly the class profile's shapes |
 | | | taps | with taps at the template's pitch, every diffusion of every cell, placed at every site between two taps, lies within the kit's latch-up reach of a tap contact centre, measured as Magic grows it (the larger of the x and y offsets) |
-| abutment | abutment | edges | no shape on a layer with a spacing rule lies within half that rule of a side edge, except the profile's rails, which must be exact |
+| abutment | abutment | edges | no shape on a layer with a spacing rule lies within half that rule of a side edge, the profile's met1 and li1 rails are drawn over the whole width, and the areaid.standardc marker covers exactly the cell. Layers with no rule across an edge are named as not judged, and a shape on any other layer fails |
 | pin access | none | pins | in Magic, the template's access shape (an mcon with a 0.37 by 0.23 um met1 pad) is placed on each track crossing under a signal pin, and the crossing is free when Magic's DRC finds no new error there and the pad touches no met1 of another net; each signal pin needs the template's count of free crossings |
 | LEF against layout | lef | none | |
 
-The keep-out of each layer, the profiles of logic and tap cells, the access shape and the tap
-pitch are all template values, listed with their reasons in `doc/template.md`. Tilqa reads the
-GDS that Magic writes, because that is the view DRC judges and the only one holding the implants
-that Magic generates, and it reads the kit's GDS layer numbers from Magic's tech file.
+Every check fails a cell whose LEF SITE is not the template's site, whose height is not one row
+or whose width is not a whole number of sites, with both values in the reason, and the other cells
+are still judged.
+
+The keep-out of each layer, the profiles of logic and tap cells, the access shape, the tap pitch
+and the layers not judged at the edges are all template values, listed with their reasons in
+`doc/template.md`. Tilqa reads the GDS that Magic writes, because that is the view DRC judges and
+the only one holding the implants that Magic generates, and it reads the kit's GDS layer numbers
+from Magic's tech file.
 
 To check the built library, or a few cells alone against the library's tap cell:
 
@@ -202,7 +207,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 
 | file | covers |
 |---|---|
-| `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
+| `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach, design rules and GDS layer numbers |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
 | `tests/netlist.test` | schematic netlists and their port order |
@@ -210,7 +215,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
 | `tests/gds.test` | the GDS reader against KLayout's own flattening, and every file it must refuse |
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
-| `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
+| `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, cells off the site, narrowed rails and a short marker, inv_1's nearest shape and the tap pitch against hand calculations |
 | `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
 | `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
