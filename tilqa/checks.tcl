@@ -465,18 +465,18 @@ proc check::taps {tap_view views} {
     set tap_sites [dict get $tap_view sites]
 
     # Judge the tap cell, and give every other cell an error without one
-    set misfit [misfit $tap_view]
-    if {$misfit eq ""} {
+    set unusable [misfit $tap_view]
+    if {$unusable eq ""} {
         lassign [tap_contacts $tap_view] ptap ntap
         if {[llength $ptap] == 0 || [llength $ntap] == 0} {
-            set misfit "has [llength $ptap] substrate and [llength $ntap] n-well tap contacts; it needs both"
+            set unusable "has [llength $ptap] substrate and [llength $ntap] n-well tap contacts; it needs both"
         }
     }
-    if {$misfit ne ""} {
-        set results [list [result taps $tap_name fail "$tap_name $misfit"]]
+    if {$unusable ne ""} {
+        set results [list [result taps $tap_name fail "$tap_name $unusable"]]
         foreach view $views {
             if {[dict get $view class] eq "tap"} continue
-            lappend results [result taps [dict get $view name] error "no tap cell to judge against: $tap_name $misfit"]
+            lappend results [result taps [dict get $view name] error "no tap cell to judge against: $tap_name $unusable"]
         }
         return $results
     }
