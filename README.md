@@ -208,7 +208,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | file | covers |
 |---|---|
 | `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach, design rules and GDS layer numbers |
-| `tests/template.test` | the template's values, profiles and tap pitch against the kit |
+| `tests/template.test` | the template's values, profiles, tap pitch, marker layer and layers not judged at the edges against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
