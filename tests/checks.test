@@ -135,7 +135,18 @@ test edges-unknown-layer {shapes on a layer the check does not judge fail} -body
     set view [make_view cell logic 3]
     dict lappend view present 75/20
     dict get [check::edges $view] text
-} -result {shapes on GDS layer 75/20, which the edges check does not judge}
+} -result {shapes or labels on GDS layer 75/20, which the edges check does not judge}
+
+test view-label-layers {a view counts the layers of its labels as present} -body {
+    set view [built inv_1]
+    list [expr {[techdata::get gds.li1.label] in [dict get $view present]}] \
+        [expr {[techdata::get gds.met1.label] in [dict get $view present]}]
+} -result {1 1}
+
+test edges-built-labels {inv_1's labels lie on layers the edges check knows} -body {
+    set result [check::edges [built inv_1]]
+    list [status $result] [string match "*does not judge*" [dict get $result text]]
+} -result {pass 0}
 
 test edges-unjudged-text {text.drawing passes and is named as not judged} -body {
     set view [make_view cell logic 3]
@@ -156,7 +167,7 @@ test edges-unjudged-with-unknown {an unknown layer still fails beside a layer pa
     dict lappend view present 83/44 75/20
     set result [check::edges $view]
     list [status $result] [dict get $result text]
-} -result {fail {shapes on GDS layer 75/20, which the edges check does not judge; not judged: text (83/44)}}
+} -result {fail {shapes or labels on GDS layer 75/20, which the edges check does not judge; not judged: text (83/44)}}
 
 # hvtp.2 is 0.38 um, so the keep-out is 0.38 / 2 = 0.19 um
 test edges-hvtp-at-limit {hvtp exactly 0.19 um from an edge passes} -body {
@@ -194,7 +205,7 @@ test edges-rail-clean {inv_1's rails as drawn pass} -body {
 test edges-vgnd-narrowed {VGND met1 one grid step narrow from x 0.07 to 1.31 fails} -body {
     set result [narrowed met1 {70 235 1310 240}]
     list [status $result] [dict get $result text]
-} -result {fail {met1 of the logic profile is not drawn at x 0.07 to 1.31, y 0.235 to 0.24; not judged: pwell.pin (122/16), pr_boundary (235/4), nwell.pin (64/16), li1.pin (67/16), met1.pin (68/16)}}
+} -result {fail {met1 of the logic profile is not drawn at x 0.07 to 1.31, y 0.235 to 0.24; not judged: pwell.pin (122/16), pr_boundary (235/4), nwell.pin (64/16), nwell.label (64/5), pwell.label (64/59), li1.pin (67/16), li1.label (67/5), met1.pin (68/16), met1.label (68/5)}}
 
 test edges-vpwr-narrowed {VPWR met1 one grid step narrow from x 0.07 to 1.31 fails} -body {
     status [narrowed met1 {70 3840 1310 3845}]

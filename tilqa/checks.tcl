@@ -63,7 +63,8 @@ proc check::view {gds_path macros} {
         }
     }
     dict set layers marker [gds::rects $flat [template::get marker.layer]]
-    set present [lsort -unique [lmap shape [dict get $flat shapes] {lindex $shape 0}]]
+    set present [lsort -unique [concat [lmap shape [dict get $flat shapes] {lindex $shape 0}] \
+        [lmap text [dict get $flat texts] {lindex $text 0}]]]
     set labels [gds::texts $flat [techdata::get gds.li1.label]]
     set metal_labels [gds::texts $flat [techdata::get gds.met1.label]]
     return [dict create name $name class $class sites $sites dbu $dbu frame $frame \
@@ -280,7 +281,7 @@ proc check::edges {view} {
             lappend passed "[lindex $entry 0] ($layer)"
             continue
         }
-        lappend problems "shapes on GDS layer $layer, which the edges check does not judge"
+        lappend problems "shapes or labels on GDS layer $layer, which the edges check does not judge"
     }
 
     set cell [dict get $view name]
