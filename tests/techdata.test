@@ -29,6 +29,7 @@ set known {
     li1.pitch_x 0.46 li1.pitch_y 0.34 li1.offset_x 0.23 li1.offset_y 0.17 li1.width 0.17
     met1.pitch 0.34 met1.offset 0.17 met1.width 0.14
     met2.pitch 0.46 met2.offset 0.23 met2.width 0.14 mcon.width 0.17
+    mcon.li1_enclosure 0 mcon.li1_extension 0
     latchup 15.0 latchup.ptap 15.0 latchup.ntap 15.0
     rule.diff/tap.3 0.27 rule.diff/tap.8 0.18 rule.diff/tap.9 0.34 rule.diff/tap.10 0.18
     rule.diff/tap.11 0.13 rule.nwell.1 0.84 rule.nwell.2a 1.27
@@ -202,6 +203,8 @@ set moves {
     met2.offset 0.23 0.235 0.235
     met2.width 0.14 0.145 0.145
     mcon.width 0.17 0.175 0.175
+    mcon.li1_enclosure {li 0  0} {li 5  0} 0.005
+    mcon.li1_extension {li 0  0} {li 0  5} 0.005
     rule.diff/tap.3 { 270 } { 275 } 0.275
     rule.diff/tap.8 { 180 } { 185 } 0.185
     rule.diff/tap.9 { 340 } { 345 } 0.345
@@ -301,6 +304,10 @@ set cases {
         {rule.poly.2 0.21}
     later-licon.11 {{tech "" "spacing ndc,pdc scnfet" " 50 " " 45 "}}
         {rule.licon.11 0.055}
+    wiring-scalefactor {{tech "All wiring values" "scalefactor 10" "scalefactor 20"} {mcon.li1_enclosure "li 0  0" "li 10  0"}}
+        {mcon.li1_enclosure 0.005 mcon.li1_extension 0 rule.li.3 0.17}
+    li-surround-alone {{mcon.li1_enclosure "li 0  0" "li 5"}}
+        {mcon.li1_enclosure 0.005 mcon.li1_extension 0}
 }
 foreach {name edits expected} $cases {
     test techdata-case-$name "$name gives $expected" -body {
@@ -372,6 +379,19 @@ set failures [list \
         "techdata: [quote [fake tech]]: layer MCON has no single calma line in cifoutput style gdsii" \
     missing-gds-style {{tech "cifoutput" "style gdsii" "style gdsio"}} {} \
         "techdata: [quote [fake tech]]: no style gdsii in the cifoutput section" \
+    missing-li-enclosure {{mcon.li1_enclosure "li 0  0 " ""}} {} \
+        "techdata: [quote [fake tech]]:[line_read mcon.li1_enclosure]: contact mcon gives no li enclosure in\
+        \"contact mcon 170 m1 30 60\"" \
+    garbled-li-enclosure {{mcon.li1_enclosure "li 0  0" "li 0x  0"}} {} \
+        "techdata: [quote [fake tech]]:[line_read mcon.li1_enclosure]: cannot read \"contact mcon 170 li 0x  0 m1 30 60\"" \
+    negative-li-enclosure {{mcon.li1_enclosure "li 0  0" "li -5  0"}} {} \
+        "techdata: [quote [fake tech]]:[line_read mcon.li1_enclosure]: cannot read *" \
+    missing-wiring-contact {{mcon.li1_enclosure "contact mcon" "contact mcox"}} {} \
+        "techdata: [quote [fake tech]]: no contact mcon in the wiring section" \
+    missing-wiring-scalefactor {{tech "All wiring values" "scalefactor 10" "scalefactr 10"}} {} \
+        "techdata: [quote [fake tech]]:*: wiring section has no scalefactor" \
+    missing-wiring {{tech "Wiring tool definitions" "wiring" "wirring"}} {} \
+        "techdata: [quote [fake tech]]: no wiring section" \
     ptap-one-step-over [list $ptapGrow] {} \
         "techdata: [quote [fake tech]]: latch-up reach of ptap_reach * differ by a grid step or more" \
     ntap-one-step-over [list $ntapGrow] {} \

@@ -289,7 +289,7 @@ proc techdata::read_magic {path kit} {
         }
         incr index
     }
-    foreach name {tech cifoutput drc} {
+    foreach name {tech cifoutput drc wiring} {
         if {![dict exists $sections $name]} {
             fail $path "" "no $name section"
         }
@@ -454,6 +454,8 @@ proc techdata::read_magic {path kit} {
         }
     }
 
+    read_wiring $path $lines {*}[dict get $sections wiring] $lambda
+
     # Measure latch-up reach from the tap contact's centre. Magic grows the
     # reach from the contact's edge, while LU.2 and LU.3 are stated from its
     # centre, so half the contact width is added.
@@ -478,6 +480,71 @@ proc techdata::read_magic {path kit} {
     } else {
         put latchup $ntap $path $reachLine(ntap_reach)
     }
+}
+
+# Read li1 around mcon from the wiring section's contact line
+#
+# The drc section has no li1 enclosure rule for mcon, because Magic's mcon
+# type carries its own li1. The wiring line gives the surround on every side
+# and the extension on two opposite sides, as "contact mcon SIZE li S E ...".
+proc techdata::read_wiring {path lines first last lambda} {
+    set unit ""
+    set contact ""
+    for {set index $first} {$index < $last} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        set line [expr {$index + 1}]
+        switch -- [lindex $words 0] {
+            scalefactor {
+                if {[llength $words] != 2 || ![string is integer -strict [lindex $words 1]] || [lindex $words 1] <= 0} {
+                    fail $path $line "cannot read scalefactor from \"[string trim [lindex $lines $index]]\""
+                }
+                set unit [expr {$lambda / [lindex $words 1]}]
+            }
+            contact {
+                if {[lindex $words 1] eq "mcon" && $contact eq ""} {
+                    set contact [list $line [lrange $words 3 end] [string trim [lindex $lines $index]]]
+                }
+            }
+        }
+    }
+    if {$unit eq ""} {
+        fail $path $first "wiring section has no scalefactor"
+    }
+    if {$contact eq ""} {
+        fail $path "" "no contact mcon in the wiring section"
+    }
+    lassign $contact line words text
+
+    # Split the layers, each followed by one or two numbers
+    set layers [dict create]
+    set layer ""
+    foreach word $words {
+        if {[string is integer -strict $word]} {
+            if {$layer eq "" || [llength [dict get $layers $layer]] == 2 || $word < 0} {
+                fail $path $line "cannot read \"$text\""
+            }
+            dict lappend layers $layer $word
+        } elseif {[string is alnum -strict $word] && ![dict exists $layers $word]} {
+            set layer $word
+            dict set layers $layer {}
+        } else {
+            fail $path $line "cannot read \"$text\""
+        }
+    }
+    set found [lsearch -inline -exact [dict keys $layers] li]
+    if {$found eq ""} {
+        fail $path $line "contact mcon gives no li enclosure in \"$text\""
+    }
+    set numbers [dict get $layers $found]
+    if {[llength $numbers] == 0} {
+        fail $path $line "cannot read \"$text\""
+    }
+    lassign $numbers surround extension
+    if {$extension eq ""} {
+        set extension 0
+    }
+    put mcon.li1_enclosure [expr {$surround * $unit / 1000.0}] $path $line
+    put mcon.li1_extension [expr {$extension * $unit / 1000.0}] $path $line
 }
 
 # Read the GDS layer and datatype of each layer the checks use
