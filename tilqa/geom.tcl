@@ -82,6 +82,33 @@ proc geom::inside {rect x y} {
     expr {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2}
 }
 
+# Rectangle centred on a point, on the grid
+#
+# A side of an odd number of grid steps cannot be centred, so the rectangle
+# is placed half a step towards the right or the top.
+proc geom::centred {x y width height grid} {
+    set x1 [expr {$x - $grid * ($width / 2 / $grid)}]
+    set y1 [expr {$y - $grid * ($height / 2 / $grid)}]
+    return [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $height}]]
+}
+
+proc geom::grow {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Whether a rectangle list encloses a contact by a surround on every side
+# and an extension on two opposite sides
+proc geom::encloses {rects contact surround extension} {
+    set long [expr {max($surround, $extension)}]
+    foreach {dx dy} [list $long $surround $surround $long] {
+        if {[llength [subtract [list [grow $contact $dx $dy]] $rects]] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Extent of a rectangle list: x1 y1 x2 y2, or empty for no rectangle
 proc geom::bounds {rects} {
     if {[llength $rects] == 0} {
