@@ -198,11 +198,65 @@ test grid-no-label {a signal pin with no label fails} -body {
     dict get [check::grid $view] text
 } -result {pin A has no li1 label}
 
-test grid-supply {supply pins need no li1 label} -body {
+test grid-supply {supply and well pins need no li1 label and are named as left out} -body {
     set view [make_view cell logic 3]
     dict set view pins VPWR {direction INOUT use POWER ports {}}
-    status [check::grid $view]
-} -result pass
+    dict set view pins VNB {direction INOUT use GROUND ports {}}
+    set result [check::grid $view]
+    list [status $result] [dict get $result figures left_out] [dict get $result figures uses]
+} -result {pass {VPWR POWER VNB GROUND} {}}
+
+test grid-clock-on-crossing {a clock pin labelled on a crossing passes} -body {
+    set view [make_view cell logic 3]
+    dict set view pins CLK {direction INPUT use CLOCK ports {}}
+    dict set view labels {{690 1870 CLK}}
+    set result [check::grid $view]
+    list [status $result] [dict get $result figures uses]
+} -result {pass {CLK CLOCK}}
+
+test grid-clock-off-crossing {a clock pin labelled 0.005 um off a crossing fails} -body {
+    set view [make_view cell logic 3]
+    dict set view pins CLK {direction INPUT use CLOCK ports {}}
+    dict set view labels {{690 1875 CLK}}
+    dict get [check::grid $view] text
+} -result {pin CLK is labelled at (0.69, 1.875), off the track crossings}
+
+test grid-every-use {pins of every USE but POWER and GROUND are judged} -body {
+    set view [make_view cell logic 3]
+    foreach {name use} {S SIGNAL C CLOCK A ANALOG N SCAN T TIEOFF P POWER G GROUND} {
+        dict set view pins $name [list direction INPUT use $use ports {}]
+    }
+    dict get [check::grid $view] text
+} -result {pin S has no li1 label; pin C has no li1 label; pin A has no li1 label; pin N has no li1 label;\
+pin T has no li1 label}
+
+test grid-unknown-use {a pin of an unknown USE is an error naming it} -body {
+    set view [make_view cell logic 3]
+    dict set view pins A {direction INPUT use NOKIND ports {}}
+    dict set view labels {{690 1870 A}}
+    set result [check::grid $view]
+    list [status $result] [dict get $result text]
+} -result {error {pin A has USE NOKIND, which is neither judged (SIGNAL, CLOCK, ANALOG, SCAN, TIEOFF) nor a supply (POWER or GROUND)}}
+
+test grid-pin-layer {a pin layer the check cannot read is an error} -setup {
+    template::set_value pin.layer met1 "a layer the checks do not read"
+} -body {
+    set view [make_view cell logic 3]
+    dict set view pins A {direction INPUT use SIGNAL ports {}}
+    dict set view labels {{690 1870 A}}
+    set result [check::grid $view]
+    list [status $result] [dict get $result text]
+} -cleanup {
+    template::set_value pin.layer li1 "restored"
+} -result {error {the template's pin.layer is met1, but the grid and pins checks read pins on li1 only}}
+
+test grid-built {every built cell passes and names its judged pins by USE} -body {
+    lmap cell {inv_1 maj3_1 celem2k_1 buf_2 conb_1 tap_1 fill_1 fill_2} {
+        set result [check::grid [built $cell]]
+        list $cell [status $result] [dict keys [dict get $result figures uses]]
+    }
+} -result {{inv_1 pass {A Y}} {maj3_1 pass {A B C X}} {celem2k_1 pass {A B Y}} {buf_2 pass {A X}}\
+{conb_1 pass {HI LO}} {tap_1 pass {}} {fill_1 pass {}} {fill_2 pass {}}}
 
 # Taps: the tap contact centre is at x 0.23 um, so at a pitch of 65 sites the
 # point halfway to the next tap is 65 x 0.46 / 2 = 14.95 um away (LU.2, 15.0)

@@ -56,6 +56,11 @@ set strap [cell_view $cases strap]
 set exact [cell_view $cases exact]
 set swapped [cell_view $cases swapped]
 set short [cell_view $cases short]
+set clock_one [cell_view $cases clock_one]
+set clock_two [cell_view $cases clock_two]
+set cut [cell_view $cases inv_cut]
+set cut_enclosed [cell_view $cases inv_cut_enclosed]
+set cut_short [cell_view $cases inv_cut_short]
 
 # Hand count of inv_1 from cells/inv_1/inv_1.tcl
 #
@@ -118,6 +123,119 @@ test pins-least-second {the least count is found on the second pin} -body {
     set figures [dict get [check::pins $swapped] figures]
     list [dict get $figures least] [dict get $figures least_pin]
 } -result {2 B}
+
+# Pins by USE
+test pins-clock-one {a clock pin with one free crossing fails} -body {
+    set result [check::pins $clock_one]
+    list [dict get $result status] [dict get $result figures free] [dict get $result figures uses]
+} -result {fail {CLK 1} {CLK CLOCK}}
+
+test pins-clock-two {a clock pin with two free crossings passes} -body {
+    set result [check::pins $clock_two]
+    list [dict get $result status] [dict get $result figures free] [dict get $result figures uses]
+} -result {pass {CLK 2} {CLK CLOCK}}
+
+test pins-left-out {power and ground pins are left out and named} -body {
+    set figures [dict get [check::pins $inv] figures]
+    list [dict get $figures uses] [dict get $figures left_out]
+} -result {{A SIGNAL Y SIGNAL} {VPWR POWER VGND GROUND VPB POWER VNB GROUND}}
+
+test pins-unknown-use {a pin of an unknown USE is an error naming it} -body {
+    set view $inv
+    dict set view pins A use NOKIND
+    set result [check::pins $view]
+    list [dict get $result status] [dict get $result text]
+} -match glob -result {error {pin A has USE NOKIND, which is neither judged *}}
+
+test pins-no-use {a pin with no USE in its LEF is judged as SIGNAL} -setup {
+    set lef [file join $scratch build lef inv_1.lef]
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    set at [string first "USE SIGNAL ;" $text]
+    set copy [file join $scratch no_use.lef]
+    set channel [open $copy w]
+    puts -nonewline $channel [string replace $text $at [expr {$at + 11}] ""]
+    close $channel
+} -body {
+    set view [check::view [dict get $inv gds] [lef::read $copy]]
+    set result [check::pins $view]
+    list [dict get $result status] [dict get $result figures free] [dict get $result figures uses]
+} -cleanup {
+    file delete $copy
+} -result {pass {A 10 Y 9} {A SIGNAL Y SIGNAL}}
+
+test pins-layer-unknown {a pin layer the check cannot read is an error} -setup {
+    template::set_value pin.layer met1 "a layer the checks do not read"
+} -body {
+    set result [check::pins $inv]
+    list [dict get $result status] [dict get $result text]
+} -cleanup {
+    template::load
+} -result {error {the template's pin.layer is met1, but the grid and pins checks read pins on li1 only}}
+
+# Contact enclosure: mcon is 0.17 um, so a contact at y 1.53 spans 1.445 to
+# 1.615 um, and with the kit's li1 enclosure of 0 um A must reach down to
+# 1.53 - 0.085 - 0 = 1.445 um. The crossing at y 1.87 spans 1.785 to 1.955,
+# inside A's top edge at 2.04.
+test pins-cut-outline {A with a crossing on its outline has one free crossing and fails} -body {
+    set result [check::pins $cut]
+    list [dict get $result status] [dict get $result figures free] [reasons $result A 0.23 1.53] \
+        [reasons $result A 0.23 1.87]
+} -result {fail {A 1 Y 9} {{contact not enclosed by A's li1 (enclosure 0 um, extension 0 um)}} {}}
+
+test pins-cut-enclosed {A down to 1.445 um encloses the contact at y 1.53 and passes with 2} -body {
+    set result [check::pins $cut_enclosed]
+    list [dict get $result status] [dict get $result figures free] [reasons $result A 0.23 1.53]
+} -result {pass {A 2 Y 9} {}}
+
+test pins-cut-short {A down to 1.45 um, one grid step short, fails} -body {
+    set result [check::pins $cut_short]
+    list [dict get $result status] [dict get $result figures free]
+} -result {fail {A 1 Y 9}}
+
+# With an enclosure of 0.005 um, A's contacts at x 0.145 to 0.315 sit flush with
+# its left edge at 0.145, so neither crossing of A counts. Y's contacts at x 1.065
+# to 1.235 keep 0.06 and 0.005 um inside Y (1.005 to 1.24), so Y keeps its 9.
+test pins-enclosure-from-kit {an enclosure of one grid step in the tech data blocks flush contacts} -setup {
+    techdata::put mcon.li1_enclosure 0.005 test 0
+} -body {
+    set result [check::pins $cut_enclosed]
+    list [dict get $result status] [dict get $result figures free] [reasons $result A 0.23 1.53]
+} -cleanup {
+    template::load
+} -result {fail {A 0 Y 9} {{contact not enclosed by A's li1 (enclosure 0.005 um, extension 0 um)}}}
+
+test pins-cut-label {the layout script labels A where the check finds the contact enclosed} -body {
+    lsearch -inline -index 2 [dict get $cut labels] A
+} -result {230 1870 A}
+
+# Enclosure of a contact from 0 to 170 in x and y, in database units
+test pins-encloses-flush {a pin flush with the contact encloses it at 0} -body {
+    geom::encloses {{0 0 170 170}} {0 0 170 170} 0 0
+} -result 1
+
+test pins-encloses-left {a pin one step short on the left does not} -body {
+    geom::encloses {{5 0 170 170}} {0 0 170 170} 0 0
+} -result 0
+
+test pins-encloses-top {a pin one step short at the top does not} -body {
+    geom::encloses {{0 0 170 165}} {0 0 170 170} 0 0
+} -result 0
+
+test pins-encloses-surround {a surround of 5 needs 5 on every side} -body {
+    list [geom::encloses {{-5 -5 175 175}} {0 0 170 170} 5 0] [geom::encloses {{-5 -5 175 170}} {0 0 170 170} 5 0]
+} -result {1 0}
+
+test pins-encloses-extension {an extension is needed on two opposite sides, in x or in y} -body {
+    list [geom::encloses {{-60 0 230 170}} {0 0 170 170} 0 60] [geom::encloses {{0 -60 170 230}} {0 0 170 170} 0 60] \
+        [geom::encloses {{-60 -60 170 170}} {0 0 170 170} 0 60]
+} -result {1 1 0}
+
+test pins-encloses-union {two pin rectangles that meet enclose a contact across their seam} -body {
+    list [geom::encloses {{0 0 100 170} {100 0 170 170}} {0 0 170 170} 0 0] \
+        [geom::encloses {{0 0 100 170} {105 0 170 170}} {0 0 170 170} 0 0]
+} -result {1 0}
 
 # Inputs and runs that must give an error
 test pins-no-gds {a missing GDS is an error} -setup {

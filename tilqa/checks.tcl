@@ -214,15 +214,58 @@ proc check::edges {view} {
     return [result edges $cell pass $text $figures]
 }
 
-# Signal pins of a view: LEF pins whose USE is SIGNAL
-proc check::signal_pins {view} {
-    set names {}
+namespace eval check {
+    # USE values of the pins the grid and pins checks judge, and of those they leave out
+    variable judgedUses {SIGNAL CLOCK ANALOG SCAN TIEOFF}
+    variable supplyUses {POWER GROUND}
+
+    # Pin layers the grid and pins checks can read, with the view key of their labels
+    variable pinLabels {li1 labels}
+}
+
+# Pins to judge: every LEF pin but the supplies and wells
+#
+# Returns two dicts from pin name to USE, the judged pins and those left
+# out. The LEF reader gives a pin with no USE its default, SIGNAL.
+proc check::judged_pins {view} {
+    variable judgedUses
+    variable supplyUses
+    set uses [dict create]
+    set left_out [dict create]
     dict for {name pin} [dict get $view pins] {
-        if {[dict get $pin use] eq "SIGNAL"} {
-            lappend names $name
+        set use [dict get $pin use]
+        if {$use in $judgedUses} {
+            dict set uses $name $use
+        } elseif {$use in $supplyUses} {
+            dict set left_out $name $use
+        } else {
+            error "pin $name has USE $use, which is neither judged ([join $judgedUses {, }]) nor a supply ([join $supplyUses { or }])"
         }
     }
-    return $names
+    return [list $uses $left_out]
+}
+
+# Group pin names by USE, as "SIGNAL (A, B), CLOCK (CLK)"
+proc check::by_use {uses} {
+    set groups [dict create]
+    dict for {name use} $uses {
+        dict lappend groups $use $name
+    }
+    set parts {}
+    dict for {use names} $groups {
+        lappend parts "$use ([join $names {, }])"
+    }
+    return [join $parts {, }]
+}
+
+# Template's pin layer and the view key of its labels
+proc check::pin_layer {} {
+    variable pinLabels
+    set layer [template::get pin.layer]
+    if {![dict exists $pinLabels $layer]} {
+        error "the template's pin.layer is $layer, but the grid and pins checks read pins on [join [dict keys $pinLabels] {, }] only"
+    }
+    return [list $layer [dict get $pinLabels $layer]]
 }
 
 # Track crossings of a view, in database units
@@ -237,17 +280,24 @@ proc check::crossings {view} {
     return $points
 }
 
-# Grid: each signal pin has one li1 label, on a track crossing
+# Grid: each judged pin has its labels on the pin layer, each on a track crossing
 proc check::grid {view} {
     set dbu [dict get $view dbu]
     set crossings [crossings $view]
     set cell [dict get $view name]
+    if {[catch {
+        lassign [pin_layer] layer key
+        lassign [judged_pins $view] uses left_out
+    } message]} {
+        return [result grid $cell error $message]
+    }
+
     set problems {}
     set count 0
-    foreach name [signal_pins $view] {
-        set found [lsearch -all -inline -index 2 -exact [dict get $view labels] $name]
+    foreach name [dict keys $uses] {
+        set found [lsearch -all -inline -index 2 -exact [dict get $view $key] $name]
         if {[llength $found] == 0} {
-            lappend problems "pin $name has no li1 label"
+            lappend problems "pin $name has no $layer label"
             continue
         }
         foreach label $found {
@@ -266,10 +316,15 @@ proc check::grid {view} {
             }
         }
     }
+
+    set figures [dict create labels $count uses $uses left_out $left_out]
+    set judged [expr {[dict size $uses] ? [by_use $uses] : "none"}]
+    set omitted [expr {[dict size $left_out] ? [by_use $left_out] : "none"}]
     if {[llength $problems]} {
-        return [result grid $cell fail [join $problems "; "]]
+        return [result grid $cell fail [join $problems "; "] $figures]
     }
-    return [result grid $cell pass "$count signal pin labels, each on a track crossing" [dict create labels $count]]
+    return [result grid $cell pass "$count pin labels on $layer, each on a track crossing; judged $judged;\
+        left out $omitted" $figures]
 }
 
 # Centres of the tap contacts of a tap view, split by the implant around them

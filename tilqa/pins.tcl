@@ -27,11 +27,11 @@ proc pins::magic_command {} {
     return [list magic -dnull -noconsole -rcfile $rcfile]
 }
 
-# Li1 rectangles joined to a pin's li1 labels through li1 alone
-proc pins::pin_shape {view name} {
-    set rects [dict get $view layers li1]
+# Pin-layer rectangles joined to a pin's labels through that layer alone
+proc pins::pin_shape {view name layer key} {
+    set rects [dict get $view layers $layer]
     set seeds {}
-    foreach label [dict get $view labels] {
+    foreach label [dict get $view $key] {
         lassign $label x y text
         if {$text ne $name} continue
         for {set i 0} {$i < [llength $rects]} {incr i} {
@@ -41,7 +41,7 @@ proc pins::pin_shape {view name} {
         }
     }
     set shape {}
-    foreach group [geom::groups [llength $rects] [list pins::li1_joined $rects]] {
+    foreach group [geom::groups [llength $rects] [list pins::layer_joined $rects]] {
         foreach i $seeds {
             if {$i in $group} {
                 foreach j $group {
@@ -54,31 +54,31 @@ proc pins::pin_shape {view name} {
     return [lsort -unique $shape]
 }
 
-proc pins::li1_joined {rects i j} {
+proc pins::layer_joined {rects i j} {
     geom::touch [lindex $rects $i] [lindex $rects $j]
 }
 
-# Nets of a view: li1, mcon and met1 joined by contact
+# Nets of a view: the pin layer, mcon and met1 joined by contact
 #
 # Returns a list of nets, each a dict of layer to rectangles plus its names.
-proc pins::nets {view} {
+proc pins::nets {view layer key} {
     set items {}
-    foreach layer {li1 mcon met1} {
-        foreach rect [dict get $view layers $layer] {
-            lappend items [list $layer $rect]
+    foreach name [list $layer mcon met1] {
+        foreach rect [dict get $view layers $name] {
+            lappend items [list $name $rect]
         }
     }
     set nets {}
     foreach group [geom::groups [llength $items] [list pins::joined $items]] {
-        set net [dict create li1 {} mcon {} met1 {} names {}]
+        set net [dict create $layer {} mcon {} met1 {} names {}]
         foreach i $group {
-            lassign [lindex $items $i] layer rect
-            dict lappend net $layer $rect
+            lassign [lindex $items $i] name rect
+            dict lappend net $name $rect
         }
-        foreach {key layer} {labels li1 metal_labels met1} {
-            foreach label [dict get $view $key] {
+        foreach {labels name} [list $key $layer metal_labels met1] {
+            foreach label [dict get $view $labels] {
                 lassign $label x y text
-                foreach rect [dict get $net $layer] {
+                foreach rect [dict get $net $name] {
                     if {[geom::inside $rect $x $y] && $text ni [dict get $net names]} {
                         dict lappend net names $text
                     }
@@ -110,30 +110,20 @@ proc pins::shape {view x y} {
     set size [check::to_db $dbu [techdata::get mcon.width]]
     set pad_x [check::to_db $dbu [template::get access.pad_x]]
     set pad_y [check::to_db $dbu [template::get access.pad_y]]
-    set contact [box $x $y $size $size $grid]
-    set pad [box $x $y $pad_x $pad_y $grid]
+    set contact [geom::centred $x $y $size $size $grid]
+    set pad [geom::centred $x $y $pad_x $pad_y $grid]
     set halo [check::to_db $dbu $pins::halo]
     lassign [geom::bounds [list $contact $pad]] x1 y1 x2 y2
     set window [list [expr {$x1 - $halo}] [expr {$y1 - $halo}] [expr {$x2 + $halo}] [expr {$y2 + $halo}]]
     return [list $contact $pad $window]
 }
 
-# Rectangle centred on a point, on the grid
-#
-# A side of an odd number of grid steps cannot be centred, so the rectangle
-# is placed half a step towards the right or the top.
-proc pins::box {x y width height grid} {
-    set x1 [expr {$x - $grid * ($width / 2 / $grid)}]
-    set y1 [expr {$y - $grid * ($height / 2 / $grid)}]
-    return [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $height}]]
-}
-
 # Shorts of an access shape to other nets, as reasons
-proc pins::shorts {nets shape contact pad} {
+proc pins::shorts {nets layer shape contact pad} {
     set reasons {}
     foreach net $nets {
         set own 0
-        foreach rect [dict get $net li1] {
+        foreach rect [dict get $net $layer] {
             if {$rect in $shape} {
                 set own 1
                 break
@@ -142,11 +132,11 @@ proc pins::shorts {nets shape contact pad} {
         if {$own} continue
         set names [dict get $net names]
         set what [expr {[llength $names] ? "net [join $names /]" : "an unnamed net"}]
-        foreach {part layer} [list $pad met1 $contact li1] {
-            foreach rect [dict get $net $layer] {
+        foreach {part name} [list $pad met1 $contact $layer] {
+            foreach rect [dict get $net $name] {
                 if {[geom::touch $part $rect]} {
-                    set label [expr {$layer eq "met1" ? "pad" : "contact"}]
-                    lappend reasons "$label touches $layer of $what"
+                    set label [expr {$name eq "met1" ? "pad" : "contact"}]
+                    lappend reasons "$label touches $name of $what"
                     break
                 }
             }
@@ -252,10 +242,11 @@ proc pins::parse {lines tries dbu} {
     return $found
 }
 
-# Pins: every signal pin reaches the template's count of free track crossings
+# Pins: every judged pin reaches the template's count of free track crossings
 #
 # Returns one check result for the cell. Its figures hold each pin's free
-# count and every crossing tried as {pin x y reasons}, free when reasons is empty.
+# count and USE, the pins left out, and every crossing under a pin as
+# {pin x y reasons}, free when reasons is empty.
 proc check::pins {view {magic_command ""}} {
     set cell [dict get $view name]
     set result [pins::judge $view $magic_command]
@@ -270,40 +261,57 @@ proc pins::judge {view magic_command} {
     set cell [dict get $view name]
     set dbu [dict get $view dbu]
     set required [template::get pin.access_count]
-    set names [check::signal_pins $view]
+    if {[catch {
+        lassign [check::pin_layer] layer key
+        lassign [check::judged_pins $view] uses left_out
+    } message]} {
+        return [check::result pins $cell error $message]
+    }
+    set names [dict keys $uses]
     if {[llength $names] == 0} {
-        return [check::result pins $cell pass "no signal pins" [dict create required $required free {}]]
+        return [check::result pins $cell pass "no pins to judge" \
+            [dict create required $required free {} uses {} left_out $left_out]]
     }
 
-    # Candidates and their shorts to other nets
-    set nets [nets $view]
+    # Crossings under each pin and their shorts to other nets
+    set surround [techdata::get mcon.li1_enclosure]
+    set extension [techdata::get mcon.li1_extension]
+    set nets [nets $view $layer $key]
     set tries {}
-    set shorts [dict create]
+    set order {}
+    set reasons [dict create]
     set missing {}
     foreach name $names {
-        set shape [pin_shape $view $name]
+        set shape [pin_shape $view $name $layer $key]
         if {[llength $shape] == 0} {
             lappend missing $name
             continue
         }
         foreach {x y} [check::crossings $view] {
-            set inside 0
+            set under 0
             foreach rect $shape {
                 if {[geom::inside $rect $x $y]} {
-                    set inside 1
+                    set under 1
                     break
                 }
             }
-            if {!$inside} continue
+            if {!$under} continue
             lassign [shape $view $x $y] contact pad window
+            set crossing [list $name [check::to_um $dbu $x] [check::to_um $dbu $y]]
+            lappend order $crossing
+
+            # Block a crossing whose contact would add li1 outside the pin, without a Magic try
+            if {![geom::encloses $shape $contact [check::to_db $dbu $surround] [check::to_db $dbu $extension]]} {
+                dict set reasons $crossing [list "contact not enclosed by $name's $layer\
+                    (enclosure [template::clean $surround] um, extension [template::clean $extension] um)"]
+                continue
+            }
             lappend tries [list $name $x $y $contact $pad $window]
-            dict set shorts [list $name [check::to_um $dbu $x] [check::to_um $dbu $y]] \
-                [shorts $nets $shape $contact $pad]
+            dict set reasons $crossing [shorts $nets $layer $shape $contact $pad]
         }
     }
 
     # DRC of every candidate in one Magic run
-    set found [dict create]
     if {[llength $tries]} {
         set gds [dict get $view gds]
         if {![file isfile $gds]} {
@@ -324,6 +332,9 @@ proc pins::judge {view magic_command} {
         if {$code} {
             return [check::result pins $cell error "Magic's tries could not be read: $message"]
         }
+        dict for {crossing rules} $found {
+            dict set reasons $crossing [concat $rules [dict get $reasons $crossing]]
+        }
     }
 
     # Count free crossings and name what blocks the rest
@@ -335,21 +346,21 @@ proc pins::judge {view magic_command} {
     foreach name $names {
         set count 0
         set total 0
-        dict for {key rules} $found {
-            lassign $key pin x y
+        foreach crossing $order {
+            lassign $crossing pin x y
             if {$pin ne $name} continue
             incr total
-            set reasons [concat $rules [dict get $shorts $key]]
-            lappend verdicts [list $pin $x $y $reasons]
-            if {[llength $reasons] == 0} {
+            set against [dict get $reasons $crossing]
+            lappend verdicts [list $pin $x $y $against]
+            if {[llength $against] == 0} {
                 incr count
             } else {
-                lappend blocked "$pin at ($x, $y): [join $reasons {, }]"
+                lappend blocked "$pin at ($x, $y): [join $against {, }]"
             }
         }
         dict set free $name $count
         if {$name in $missing} {
-            lappend parts "$name has no li1 label on li1, 0 free"
+            lappend parts "$name has no label on its $layer, 0 free"
         } else {
             lappend parts "$name $count of $total crossings free"
         }
@@ -365,7 +376,7 @@ proc pins::judge {view magic_command} {
         }
     }
     set figures [dict create required $required free $free least [dict get $free $least] least_pin $least \
-        crossings $verdicts]
+        crossings $verdicts uses $uses left_out $left_out]
     set text "[join $parts {, }] ($required required)"
     if {[llength $blocked]} {
         append text "; blocked: [join $blocked {; }]"

@@ -1,0 +1,4 @@
+# Clock input over two crossings
+
+draw::begin clock_two 3 logic
+draw::pin CLK input 0.145 0.34 0.405 1.02 clock
