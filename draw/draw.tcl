@@ -1,5 +1,7 @@
 # Cell drawing procedures
 
+source [file join [file dirname [file normalize [info script]]] .. tilqa geom.tcl]
+
 namespace eval draw {
     variable cell ""
     variable sites 0
@@ -188,16 +190,20 @@ proc draw::polycontact {x y} {
     rect li1 [expr {$x - $half}] [expr {$y - $half - $overhang}] [expr {$x + $half}] [expr {$y + $half + $overhang}]
 }
 
-# Draw a signal pin on li1 and label it on a track crossing
+# Draw a pin on li1 and label it on a track crossing
 #
 # Magic writes a label's text at the centre of its box, so the box is centred
 # on the crossing nearest the pin's centre (ties to the lower y, then the lower
-# x). A crossing on the pin's outline leaves no room for a box and does not count.
-proc draw::pin {name direction x1 y1 x2 y2} {
+# x). A crossing counts only where the pin encloses its access contact by the
+# kit's li1 rule around mcon, as in the pins check.
+proc draw::pin {name direction x1 y1 x2 y2 {use signal}} {
     variable pins
     variable sites
     if {$direction ni {input output inout}} {
         fail "pin $name: unknown direction '$direction'"
+    }
+    if {$use ni {signal clock analog}} {
+        fail "pin $name: unknown use '$use' (signal, clock or analog)"
     }
     rect li1 $x1 $y1 $x2 $y2
 
@@ -208,9 +214,15 @@ proc draw::pin {name direction x1 y1 x2 y2} {
     set top [units $y2]
     set centre_x [expr {$left + $right}]
     set centre_y [expr {$bottom + $top}]
+    set grid [units [value grid]]
+    set size [units [rule mcon.width]]
+    set surround [rule mcon.li1_enclosure]
+    set extension [rule mcon.li1_extension]
+    set outline [list [list $left $bottom $right $top]]
 
-    # Find the nearest crossing inside the pin
+    # Find the nearest crossing whose contact the pin encloses
     set best {}
+    set inside 0
     foreach y [template::tracks_y] {
         set track_y [units $y]
         if {$track_y <= $bottom || $track_y >= $top} {
@@ -221,14 +233,24 @@ proc draw::pin {name direction x1 y1 x2 y2} {
             if {$track_x <= $left || $track_x >= $right} {
                 continue
             }
+            incr inside
+            set contact [geom::centred $track_x $track_y $size $size $grid]
+            if {![geom::encloses $outline $contact [units $surround] [units $extension]]} {
+                continue
+            }
             set distance [expr {(2 * $track_x - $centre_x) ** 2 + (2 * $track_y - $centre_y) ** 2}]
             if {$best eq "" || $distance < [lindex $best 0]} {
                 set best [list $distance $track_x $track_y]
             }
         }
     }
-    if {$best eq ""} {
+    if {$best eq "" && !$inside} {
         fail "pin $name: no track crossing inside $x1 $y1 $x2 $y2"
+    }
+    if {$best eq ""} {
+        fail "pin $name: no track crossing inside $x1 $y1 $x2 $y2 has its access contact\
+            ([rule mcon.width] um) enclosed by the pin (enclosure [template::clean $surround] um,\
+            extension [template::clean $extension] um)"
     }
 
     # Label the largest box centred on it
@@ -238,7 +260,7 @@ proc draw::pin {name direction x1 y1 x2 y2} {
     box values [expr {$track_x - $half_x}] [expr {$track_y - $half_y}] \
         [expr {$track_x + $half_x}] [expr {$track_y + $half_y}]
     label $name c locali
-    lappend pins [list $name $direction signal]
+    lappend pins [list $name $direction $use]
 }
 
 # Label the supply and well ports, order the ports and write the views

@@ -99,7 +99,24 @@ test draw-inv-labels {inv_1's labels sit on crossings, A on the lower of two equ
 test draw-pin-labels {each label box is centred on the nearest crossing and fits the pin} -body {
     lassign [build tests/cases/draw pin_labels] code errors
     list $code $errors [labels [file join $scratch build gds pin_labels.gds]]
-} -result {0 {} {{A 0.23 0.51 0.145 0.425 0.315 0.595} {B 0.23 1.53 0.145 1.425 0.315 1.635} {C 0.69 2.21 0.565 2.125 0.815 2.295} {D 0.69 3.23 0.605 3.225 0.775 3.235}}}
+} -result {0 {} {{A 0.23 0.51 0.145 0.425 0.315 0.595} {B 0.23 1.53 0.145 1.425 0.315 1.635} {C 0.69 2.21 0.565 2.125 0.815 2.295} {D 0.69 3.23 0.605 3.145 0.775 3.315}}}
+
+# The contact at (0.69, 3.23) spans y 3.145 to 3.315, one grid step below the pin
+test draw-pin-contact-out {a crossing whose contact leaves the pin does not count} -body {
+    build tests/cases/draw pin_contact_out
+} -result {1 {{ERROR: tests/cases/draw/pin_contact_out/pin_contact_out.tcl: draw: pin_contact_out.tcl: pin D: no track crossing inside 0.605 3.225 0.775 3.56 has its access contact (0.17 um) enclosed by the pin (enclosure 0 um, extension 0 um)}}}
+
+test draw-pin-clock {a clock pin is written with USE CLOCK} -body {
+    lassign [build tests/cases/draw pin_clock] code errors
+    set channel [open [file join $scratch build lef pin_clock.lef]]
+    set text [read $channel]
+    close $channel
+    list $code $errors [regexp {PIN CLK\s+DIRECTION INPUT ;\s+USE CLOCK ;} $text]
+} -result {0 {} 1}
+
+test draw-bad-use {a pin of no known use stops the script} -body {
+    build tests/cases/draw bad_use
+} -result {1 {{ERROR: tests/cases/draw/bad_use/bad_use.tcl: draw: bad_use.tcl: pin A: unknown use 'reset' (signal, clock or analog)}}}
 
 test draw-missing {a cell with no script fails} -body {
     build tests/cases/draw no_such_cell

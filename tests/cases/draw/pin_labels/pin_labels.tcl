@@ -11,5 +11,5 @@ draw::pin B input 0.145 1.105 0.315 1.635
 # Centre nearer the second vertical track, on track 6
 draw::pin C input 0.145 2.125 0.815 2.295
 
-# Crossing one grid step inside the bottom edge
-draw::pin D input 0.605 3.225 0.775 3.56
+# Contact at the crossing flush with the bottom edge
+draw::pin D input 0.605 3.145 0.775 3.56
