@@ -77,12 +77,23 @@ at a time, so that a new variant can be judged before it is placed beside the li
 
 | row check | part judged by `signoff` | Tilqa's own check | method |
 |---|---|---|---|
-| grid | drc (the kit deck's off-grid rules), lef (width a whole number of sites) | grid | every signal pin's label on li1 lies on a track crossing |
+| grid | drc (the kit deck's off-grid rules), lef (width a whole number of sites) | grid | every label of a judged pin lies on a track crossing, on the template's pin layer (li1) |
 | wells and taps | drc (LU.2, LU.3, nwell.4 with tap_1 beside the cell), routed | wells | within each side edge's keep-out strip, n-well, nsdm and psdm are exactly the class profile's shapes |
 | | | taps | with taps at the template's pitch, every diffusion of every cell, placed at every site between two taps, lies within the kit's latch-up reach of a tap contact centre, measured as Magic grows it (the larger of the x and y offsets) |
 | abutment | abutment | edges | no shape on a layer with a spacing rule lies within half that rule of a side edge, except the profile's rails, which must be exact |
-| pin access | none | pins | in Magic, the template's access shape (an mcon with a 0.37 by 0.23 um met1 pad) is placed on each track crossing under a signal pin, and the crossing is free when Magic's DRC finds no new error there and the pad touches no met1 of another net; each signal pin needs the template's count of free crossings |
+| pin access | none | pins | in Magic, the template's access shape (an mcon with a 0.37 by 0.23 um met1 pad) is placed on each track crossing under a judged pin whose li1 encloses the mcon by the kit's rule, and the crossing is free when Magic's DRC finds no new error there and the pad touches no met1 of another net; each judged pin needs the template's count of free crossings |
 | LEF against layout | lef | none | |
+
+The grid and pins checks judge every LEF pin except those with `USE POWER` or `USE GROUND`,
+which are the supplies and the wells. A pin of `USE SIGNAL`, `CLOCK`, `ANALOG`, `SCAN` or
+`TIEOFF` is judged, and so is a pin with no `USE`, which LEF reads as `SIGNAL`. Any other value
+gives an error for the cell. Both results list the judged pins and those left out, each with its
+`USE`. A crossing counts for the pins check only where the pin's li1 covers the mcon grown by the
+kit's li1 enclosure of mcon, which Tilqa reads from the `contact mcon` line of the wiring section
+in Magic's tech file (0 um in sky130A, so the contact must lie wholly on the pin). A crossing on
+the pin's outline therefore never counts. `draw::pin` labels a pin only on a crossing that meets
+the same rule, and its optional last argument (`signal`, `clock` or `analog`) sets the pin's
+`USE`.
 
 The keep-out of each layer, the profiles of logic and tap cells, the access shape and the tap
 pitch are all template values, listed with their reasons in `doc/template.md`. Tilqa reads the
@@ -202,15 +213,15 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 
 | file | covers |
 |---|---|
-| `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach and design rules |
+| `tests/techdata.test` | reading the kit's grid, tracks, latch-up reach, design rules and li1 enclosure of mcon |
 | `tests/template.test` | the template's values, profiles and tap pitch against the kit |
-| `tests/draw.test` | layout scripts that must stop with an error naming the script, and pin labels on the track crossing nearest each pin's centre |
+| `tests/draw.test` | layout scripts that must stop with an error naming the script, pin labels on the track crossing nearest each pin's centre whose contact the pin encloses, and a clock pin's `USE` |
 | `tests/netlist.test` | schematic netlists and their port order |
 | `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
 | `tests/gds.test` | the GDS reader against KLayout's own flattening, and every file it must refuse |
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
-| `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, inv_1's nearest shape and the tap pitch against hand calculations |
-| `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, and Magic runs that fail or print garbled lines |
+| `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, the pins each `USE` brings into the grid check, inv_1's nearest shape and the tap pitch against hand calculations |
+| `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, a clock pin, pins by `USE`, the contact at the li1 enclosure limit and one grid step past it, and Magic runs that fail or print garbled lines |
 | `tests/tilqa.test` | the `tilqa` command's options and errors, and the report against its inputs |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
