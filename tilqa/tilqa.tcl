@@ -182,6 +182,7 @@ namespace eval tilqa {
         labels number required number least number
         layer string side string least_pin string
         free {object number}
+        uses {object string} left_out {object string}
         crossings crossings
     }
 }
