@@ -146,6 +146,11 @@ test check-json-numbers {nested pins figures read back as JSON numbers} -body {
         [llength [dict get $figures crossings]]
 } -result {0 {A Y} 1 {pin reasons x y} 1 19}
 
+test report-by-use {pins are grouped by USE, in sorted order} -body {
+    source tilqa/report.tcl
+    list [report::by_use {Q SIGNAL CLK CLOCK D SIGNAL}] [report::by_use {}]
+} -result {{CLOCK: CLK; SIGNAL: D, Q} none}
+
 # JSON form of figures
 source tilqa/tilqa.tcl
 test json-figures-nested {a nested figure becomes a JSON object and array} -body {
@@ -212,7 +217,8 @@ test report-writes {the report gives each row check, flaw and coverage} -body {
         [lsearch -inline -glob $lines "1 distinct*"] \
         [lsearch -inline -glob $lines "| tap_1 *"] \
         [lsearch -inline -glob $lines "| inv_1 | A *"] \
-        [lsearch -inline -glob $lines "- Sign-off routed*"]
+        [lsearch -inline -glob $lines "- Sign-off routed*"] \
+        [lsearch -inline -glob $lines "| inv_1 | SIGNAL*"]
 } -result [list 0 \
     {| wells and taps | drc: pass, 2 of 2 items passed<br>routed: open, 0 of 1 items passed | wells: fail, 1 of 2 cells passed<br>taps: pass, 2 of 2 cells passed | wells_overhang | caught by the command: FAIL wells inv_1 |} \
     {| LEF against layout | lef: fail, 0 of 1 items passed | none | lef_pin | not caught, lef passed |} \
@@ -220,7 +226,8 @@ test report-writes {the report gives each row check, flaw and coverage} -body {
     {1 distinct junction was not laid.} \
     {| tap_1 | fail | pass | not run |} \
     {| inv_1 | A | 1 | 2 | 2 |} \
-    {- Sign-off routed, run, is open: no routed block yet.}]
+    {- Sign-off routed, run, is open: no routed block yet.} \
+    {| inv_1 | SIGNAL: A, Y | GROUND: VGND, VNB; POWER: VPB, VPWR |}]
 
 test report-all-junctions {a run that lays every junction says so} -body {
     tilqa report --results $cases/results.json --signoff $cases/all_junctions.json --out $scratch/all.md --run test

@@ -20,6 +20,22 @@ namespace eval report {
     }
 }
 
+# Pin names grouped by USE, as "CLOCK: CLK; SIGNAL: D, Q"
+proc report::by_use {uses} {
+    set groups [dict create]
+    dict for {pin use} $uses {
+        dict lappend groups $use $pin
+    }
+    set parts {}
+    foreach use [lsort [dict keys $groups]] {
+        lappend parts "$use: [join [lsort [dict get $groups $use]] {, }]"
+    }
+    if {[llength $parts] == 0} {
+        return "none"
+    }
+    return [join $parts "; "]
+}
+
 proc report::fail {message} {
     error "report: $message"
 }
@@ -265,6 +281,27 @@ proc report::write {tilqa signoff out run} {
         lappend lines "## Pin access" ""
         lappend lines "| cell | pin | free crossings | crossings tried | required |" "|---|---|---|---|---|"
         lappend lines {*}$access ""
+    }
+
+    # Pins judged and left out, by USE
+    set judged {}
+    foreach result [dict get $tilqa results] {
+        if {[dict get $result check] ni {pins grid} || ![dict exists $result figures uses]} continue
+        set cell [dict get $result cell]
+        if {[dict exists $judged $cell]} continue
+        set figures [dict get $result figures]
+        set left_out [expr {[dict exists $figures left_out] ? [dict get $figures left_out] : {}}]
+        dict set judged $cell [list [by_use [dict get $figures uses]] [by_use $left_out]]
+    }
+    if {[dict size $judged]} {
+        lappend lines "## Pins judged" "" \
+            "The grid and pins checks judge every pin except those of USE POWER and GROUND." ""
+        lappend lines "| cell | judged, by USE | left out, by USE |" "|---|---|---|"
+        dict for {cell pair} $judged {
+            lassign $pair used left
+            lappend lines "| $cell | $used | $left |"
+        }
+        lappend lines ""
     }
 
     # What did not run
