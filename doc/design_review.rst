@@ -279,8 +279,13 @@ part, and the part stays on the pending list until it lands.
        edge. inv_1 with its VGND rail narrowed by one grid step from x 0.07 to 1.31 um, in the
        drawing and the LEF alike, passed every Tilqa check and every sign-off check.
      - medium
-     - See the fix in the checks (row text completed when the checks land).
-     - ``tests/checks.test``.
+     - The edges check compares the profile's met1 and li1 rails with the drawing over the whole
+       cell width, and any part of a rail that is not drawn fails. Extra metal that meets a rail
+       inside the cell is a strap, and extra area is still judged only within the keep-out
+       strips. The areaid.standardc marker is compared with the profile over the whole cell
+       in the same way.
+     - ``tests/checks.test`` (the VGND and VPWR met1 rails and the li1 rail narrowed by one
+       grid step from x 0.07 to 1.31 um, the clean rails, and the marker one step short).
    * - 28
      - ``signoff extract`` joins the VPB and VNB ports of fill_1 and fill_2 to nothing, and the
        wells come out as inner nodes on 1e15 ohm to ground, while Magic's own extraction of the
