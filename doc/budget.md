@@ -92,3 +92,24 @@ Tilqa's check runs its Magic jobs one after another, so it gains nothing from mo
 unit tests grew to 485 cases with the readers, checks, pins and report tests, and took 64.7 s
 and 1.08 CPU-minutes (`tclsh tests/all.tcl`), of which the pins tests take about 27 s. The
 Tilqa check and the unit tests together stay within their budget of 3 CPU-minutes.
+
+## Fresh builds and cells from other libraries
+
+The fix of the mask hints, the reading of GDS paths, the checks of site, height and every pin's
+`USE`, and the well-port test grew the unit tests to 713 cases. `tclsh tests/all.tcl` then took
+107.5 s and 1.79 CPU-minutes on 8 cores, of which the pins tests take 44 s and the draw tests,
+which now draw two cells in three environments each, 20 s. `tclsh tilqa/tilqa.tcl check` on the
+library took 10.4 s and 0.17 CPU-minutes. Both together stay within their 3 CPU-minutes.
+
+`.ci/run` was run three times in a row on fresh clones of commit 87fd34e with an empty HOME
+(`HOME= bash .ci/run`), and once more on 2 cores (`taskset -c 0,1`). Each run passed with 765
+passed and 0 failed.
+
+| run | cores | wall | CPU-min |
+|---|---|---|---|
+| 1 | 8 | 272 s | not measured |
+| 2 | 8 | 289 s | not measured |
+| 3 | 8 | 295 s | not measured |
+| 4 | 2 | 448 s | 12.06 |
+
+On 2 cores CI takes 7.5 minutes, well inside its 60 minutes.
