@@ -58,9 +58,31 @@ set swapped [cell_view $cases swapped]
 set short [cell_view $cases short]
 set clock_one [cell_view $cases clock_one]
 set clock_two [cell_view $cases clock_two]
-set cut [cell_view $cases inv_cut]
-set cut_enclosed [cell_view $cases inv_cut_enclosed]
-set cut_short [cell_view $cases inv_cut_short]
+# Write inv_1's layout script with pin A cut to y y1 to 2.04 um
+proc cut_inv {name y1} {
+    global scratch
+    set channel [open cells/inv_1/inv_1.tcl]
+    set text [read $channel]
+    close $channel
+    set old_pin "draw::pin A input 0.145 0.34 0.405 3.74"
+    set old_begin "draw::begin inv_1 3 logic"
+    foreach line [list $old_pin $old_begin] {
+        if {[string first $line $text] < 0} {
+            error "inv_1.tcl no longer holds \"$line\", so the cut cases cannot be written"
+        }
+    }
+    set folder [file join $scratch cut_cases]
+    file mkdir [file join $folder $name]
+    set channel [open [file join $folder $name $name.tcl] w]
+    puts -nonewline $channel [string map [list $old_pin "draw::pin A input 0.145 $y1 0.405 2.04" \
+        $old_begin "draw::begin $name 3 logic"] $text]
+    close $channel
+    return $folder
+}
+
+set cut [cell_view [cut_inv inv_cut 1.53] inv_cut]
+set cut_enclosed [cell_view [cut_inv inv_cut_enclosed 1.445] inv_cut_enclosed]
+set cut_short [cell_view [cut_inv inv_cut_short 1.45] inv_cut_short]
 
 # Hand count of inv_1 from cells/inv_1/inv_1.tcl
 #

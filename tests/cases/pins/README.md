@@ -17,9 +17,9 @@ Inputs for `tests/pins.test`. Each folder holds a layout script that `draw/build
 | `short` | A over 1 crossing, B over 3 | fail, naming A |
 | `clock_one` | CLK, USE CLOCK, over 1 crossing | fail, CLK 1 free |
 | `clock_two` | CLK, USE CLOCK, over 2 crossings | pass, CLK 2 free |
-| `inv_cut` | inv_1 with A cut to y 1.53 to 2.04 um, so the crossing at y 1.53 lies on its lower edge | fail, A 1 free, the crossing at y 1.53 blocked because its contact (y 1.445 to 1.615) leaves the pin. The layout script labels A at (0.23, 1.87). |
-| `inv_cut_enclosed` | A cut to y 1.445 to 2.04 um, the lower edge flush with that contact | pass, A 2 free |
-| `inv_cut_short` | A cut to y 1.45 to 2.04 um, one grid step short of the contact | fail, A 1 free |
+| `inv_cut` (written by the test from inv_1's script) | inv_1 with A cut to y 1.53 to 2.04 um, so the crossing at y 1.53 lies on its lower edge | fail, A 1 free, the crossing at y 1.53 blocked because its contact (y 1.445 to 1.615) leaves the pin. The layout script labels A at (0.23, 1.87). |
+| `inv_cut_enclosed` (written by the test) | A cut to y 1.445 to 2.04 um, the lower edge flush with that contact | pass, A 2 free |
+| `inv_cut_short` (written by the test) | A cut to y 1.45 to 2.04 um, one grid step short of the contact | fail, A 1 free |
 | `fake_magic.tcl` | a stand-in that runs Magic and spoils its output | error for each mode: `no_done` drops the DONE line, `unparsed` drops a field from the first result line, `dropped` removes the first result line, `status` exits 2, and `flood` prints 100,000 lines, which the check stops at its line count |
 
 The test also gives the check a view whose GDS has been deleted, and a Magic command that does not exist. Both must give an error, never a pass. The power and ground pins of inv_1 (VPWR, VGND, VPB and VNB) must be listed as left out with their USE.
