@@ -10,6 +10,7 @@ declare -A ports=(
   [celem2k_1]="A B Y VPWR VGND VPB VNB"
   [buf_2]="A X VPWR VGND VPB VNB"
   [conb_1]="HI LO VPWR VGND VPB VNB"
+  [tgff_1]="D CLK Q VPWR VGND VPB VNB"
   [tap_1]="VPWR VGND"
   [fill_1]="VPWR VGND VPB VNB"
   [fill_2]="VPWR VGND VPB VNB"
