@@ -344,3 +344,91 @@ proc libread::interpolate {table slew load} {
     set d [lindex $values $i2 $j2]
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
 }
+
+# Name each table variable by what the caller gives for it
+namespace eval libread {
+    variable axis_names {
+        input_net_transition slew input_transition_time slew total_output_net_capacitance load
+        related_pin_transition related constrained_pin_transition constrained
+    }
+}
+
+# Interpolate a table of one or two variables at a point, given as a dict of slew, load, related or constrained
+proc libread::lookup {library group what point} {
+    variable axis_names
+    lassign $group arguments body offset
+
+    # Read the template's variables
+    set template [lindex $arguments 0]
+    set definition ""
+    foreach kind {lu_table_template power_lut_template} {
+        foreach candidate [groups [dict get $library header] $kind] {
+            if {[lindex $candidate 0 0] eq $template} {
+                set definition [lindex $candidate 1]
+            }
+        }
+    }
+    if {$definition eq ""} {
+        fail $library $offset "$what uses the template '$template', which the library does not define"
+    }
+    set axes {}
+    foreach name {variable_1 variable_2} {
+        set variable [attribute $definition $name]
+        if {$variable eq ""} {
+            break
+        }
+        if {![dict exists $axis_names $variable]} {
+            fail $library $offset "$what is a table over '$variable', which is not read"
+        }
+        set axis [dict get $axis_names $variable]
+        if {![dict exists $point $axis]} {
+            fail $library $offset "$what is a table over '$variable', but no $axis is given"
+        }
+        lappend axes $axis
+    }
+    if {[llength $axes] == 0} {
+        fail $library $offset "$what uses the template '$template', which has no variable_1"
+    }
+
+    # Read the indices and the values
+    set indices {}
+    foreach name [lrange {index_1 index_2} 0 [llength $axes]-1] {
+        set argument [complex $body $name]
+        if {[llength $argument] != 1} {
+            fail $library $offset "$what has no single $name"
+        }
+        lappend indices [index $library $offset "$name of $what" [lindex $argument 0]]
+    }
+    set rows [complex $body values]
+    set expected [expr {[llength $axes] == 1 ? 1 : [llength [lindex $indices 0]]}]
+    if {[llength $rows] != $expected} {
+        fail $library $offset "$what has [llength $rows] rows of values for $expected"
+    }
+    set width [llength [lindex $indices end]]
+    set values {}
+    set number 0
+    foreach row $rows {
+        incr number
+        set numbers [lmap field [split $row ,] {number $library $offset "row $number of $what" $field}]
+        if {[llength $numbers] != $width} {
+            fail $library $offset "$what has [llength $numbers] values in row $number for $width index points"
+        }
+        lappend values $numbers
+    }
+
+    # Interpolate, linearly along one variable or bilinearly along two
+    if {[llength $axes] == 1} {
+        set axis [lindex $axes 0]
+        lassign [bracket [lindex $indices 0] [dict get $point $axis] "$axis of $what"] j1 j2 v
+        set row [lindex $values 0]
+        return [expr {(1 - $v) * [lindex $row $j1] + $v * [lindex $row $j2]}]
+    }
+    lassign $axes first second
+    lassign [bracket [lindex $indices 0] [dict get $point $first] "$first of $what"] i1 i2 u
+    lassign [bracket [lindex $indices 1] [dict get $point $second] "$second of $what"] j1 j2 v
+    set a [lindex $values $i1 $j1]
+    set b [lindex $values $i1 $j2]
+    set c [lindex $values $i2 $j1]
+    set d [lindex $values $i2 $j2]
+    return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
+}

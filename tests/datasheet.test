@@ -36,6 +36,22 @@ proc rounded {values} {
     lmap value $values {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}
 }
 
+# Find one constraint table of the case flop
+proc flop_table {pin type kind {number 0}} {
+    global library
+    set body [dict get [libread::cell $library case_flop] body]
+    foreach candidate [libread::groups $body pin] {
+        if {[lindex $candidate 0 0] ne $pin} {
+            continue
+        }
+        set found [lmap timing [libread::groups [lindex $candidate 1] timing] {
+            expr {[libread::attribute [lindex $timing 1] timing_type] eq $type ? $timing : [continue]}
+        }]
+        return [lindex [libread::groups [lindex $found $number 1] $kind] 0]
+    }
+    error "no $type $kind on $pin of case_flop"
+}
+
 # Interpolation
 
 test datasheet-interpolate-inner {an inner point matches the hand calculation} -body {
@@ -95,6 +111,45 @@ test datasheet-arc-unknown-sense {an unknown timing sense is an error} -body {
 test datasheet-no-power {an arc without internal power fails, naming it} -body {
     sheet::figures $library case_no_power 0.2 0.002
 } -returnCodes error -match glob -result "$cases/cases.lib line *: case_no_power/Y from A has no internal_power with a rise_power table"
+
+# Tables over other variables
+
+test datasheet-lookup-constraint {a setup table is read over clock slew, then data slew} -body {
+    # Clock slew 0.3 ns is half way from 0.2 to 0.4 and data slew 0.15 ns half way from 0.1 to 0.2:
+    # 0.5 * (0.03 + 0.05) + 0.5 * (0.01 + 0.02), halved, is 0.0275
+    format %.6f [libread::lookup $library [flop_table D setup_rising rise_constraint] setup {related 0.3 constrained 0.15}]
+} -result 0.027500
+
+test datasheet-lookup-constraint-order {swapping the clock and data slews reads another value} -body {
+    # Rows 0.1 and 0.2 ns, columns 0.2 and 0.4 ns: (0.07 + 0.11) / 2 and (0.05 + 0.09) / 2, then their mean
+    format %.6f [libread::lookup $library [flop_table D setup_rising rise_constraint] setup {related 0.15 constrained 0.3}]
+} -result 0.080000
+
+test datasheet-lookup-pulse {a pulse width table of one variable is interpolated along it} -body {
+    # 0.3 ns is half way from 0.2 to 0.4: (0.14 + 0.30) / 2
+    format %.6f [libread::lookup $library [flop_table CLK min_pulse_width rise_constraint] pulse {related 0.3}]
+} -result 0.220000
+
+test datasheet-lookup-pulse-past {a clock slew just past the last index point is refused} -body {
+    libread::lookup $library [flop_table CLK min_pulse_width rise_constraint] pulse {related 0.4000001}
+} -returnCodes error -result {related of pulse 0.4 lies outside the table's 0.1 to 0.4}
+
+test datasheet-lookup-pulse-rows {a table of one variable with two rows of values fails} -body {
+    libread::lookup $library [flop_table CLK min_pulse_width fall_constraint] pulse {related 0.3}
+} -returnCodes error -match glob -result {*cases.lib line *: pulse has 2 rows of values for 1}
+
+test datasheet-lookup-unknown-variable {a table over a variable that is not read fails} -body {
+    libread::lookup $library [flop_table CLK min_pulse_width rise_constraint 1] pulse {related 0.3}
+} -returnCodes error -match glob -result {*: pulse is a table over 'input_voltage', which is not read}
+
+test datasheet-lookup-missing-point {a table over a variable that the point lacks fails} -body {
+    libread::lookup $library [flop_table D setup_rising rise_constraint] setup {related 0.3}
+} -returnCodes error -match glob -result {*: setup is a table over 'constrained_pin_transition', but no constrained is given}
+
+test datasheet-lookup-delay {a delay table gives the same value as the slew and load reader} -body {
+    set group [lindex [libread::groups [lindex [libread::groups [lindex [libread::groups [dict get [libread::cell $library case_inv] body] pin] end 1] timing] 0 1] cell_rise] 0]
+    format %.6f [libread::lookup $library $group delay {slew 0.125 load 0.0035}]
+} -result 0.166250
 
 # Leakage
 

@@ -23,6 +23,20 @@ library ("cases") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("vio_3_3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("volts_3") {
+        variable_1 : "input_voltage";
+        index_1("1, 2, 3");
+    }
     cell ("case_inv") {
         cell_leakage_power : 1.5000000000;
         area : 1.0;
@@ -608,6 +622,54 @@ library ("cases") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+            }
+        }
+    }
+    cell ("case_flop") {
+        cell_leakage_power : 2.0000000000;
+        area : 4.0;
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            capacitance : 0.0020000000;
+            clock : "true";
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_3") {
+                    index_1("0.1, 0.2, 0.4");
+                    values("0.10, 0.14, 0.30");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.1, 0.2, 0.4");
+                    values("0.10, 0.14, 0.30", "0.1, 0.1, 0.1");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("volts_3") {
+                    index_1("0.1, 0.2, 0.4");
+                    values("0.10, 0.14, 0.30");
+                }
+            }
+        }
+        pin ("D") {
+            capacitance : 0.0015000000;
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("vio_3_3") {
+                    index_1("0.1, 0.2, 0.4");
+                    index_2("0.1, 0.2, 0.4");
+                    values("0.05, 0.07, 0.11", \
+                        "0.03, 0.05, 0.09", \
+                        "0.01, 0.02, 0.06");
+                }
             }
         }
     }
