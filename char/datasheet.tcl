@@ -258,12 +258,121 @@ proc sheet::timing {library cell slew load} {
     return $result
 }
 
+# Find a pin's timing groups of one type, each as {arguments body offset}
+proc sheet::typed {library cell pin type} {
+    set name [dict get $cell name]
+    foreach candidate [libread::groups [dict get $cell body] pin] {
+        if {[lindex $candidate 0 0] eq $pin} {
+            return [lmap timing [libread::groups [lindex $candidate 1] timing] {
+                expr {[libread::attribute [lindex $timing 1] timing_type] eq $type ? $timing : [continue]}
+            }]
+        }
+    }
+    error "[dict get $library path]: $name has no pin $pin"
+}
+
+# Read one table of a group at a point
+proc sheet::one {library group kind what point} {
+    lassign $group - body offset
+    set tables [libread::groups $body $kind]
+    if {[llength $tables] != 1} {
+        libread::fail $library $offset "$what needs exactly one $kind, not [llength $tables]"
+    }
+    return [libread::lookup $library [lindex $tables 0] "$kind of $what" $point]
+}
+
+# Read a flop's clock-to-output, constraints and pulse widths at a point
+proc sheet::flop_timing {library cell slew load constraint} {
+    set name [dict get $cell name]
+    set flops [libread::groups [dict get $cell body] ff]
+    if {[llength $flops] != 1} {
+        error "[dict get $library path]: $name has [llength $flops] ff groups"
+    }
+    set ff_body [lindex $flops 0 1]
+    set clock [libread::attribute $ff_body clocked_on]
+    set data [libread::attribute $ff_body next_state]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $clock] || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $data]} {
+        libread::fail $library [lindex $flops 0 2] "$name is clocked on '$clock' with the next state '$data', which is not one rising clock pin and one data pin"
+    }
+    set result [dict create clock $clock data $data]
+
+    # Clock to output, with the output's energy from the clock
+    set outputs [libread::groups [dict get $cell body] pin]
+    set outputs [lmap pin $outputs {expr {[libread::attribute [lindex $pin 1] direction] eq "output" ? $pin : [continue]}}]
+    if {[llength $outputs] != 1} {
+        error "[dict get $library path]: $name has [llength $outputs] outputs, and a flop's sheet reads one"
+    }
+    set output [lindex $outputs 0 0 0]
+    set arcs [typed $library $cell $output rising_edge]
+    if {[llength $arcs] != 1} {
+        error "[dict get $library path]: $name/$output has [llength $arcs] rising_edge arcs, not one"
+    }
+    set arc [lindex $arcs 0]
+    if {[libread::attribute [lindex $arc 1] related_pin] ne $clock} {
+        libread::fail $library [lindex $arc 2] "the rising_edge arc of $name/$output is not from $clock"
+    }
+    set powers [lmap power [libread::groups [lindex $outputs 0 1] internal_power] {
+        expr {[libread::attribute [lindex $power 1] related_pin] eq $clock ? $power : [continue]}
+    }]
+    if {[llength $powers] != 1} {
+        error "[dict get $library path]: $name/$output has [llength $powers] internal_power groups from $clock, not one"
+    }
+    set point [dict create slew $slew load $load]
+    foreach edge {rise fall} {
+        set what "$name/$output from $clock"
+        dict set result $edge [dict create \
+            delay [one $library $arc cell_$edge $what $point] \
+            slew [one $library $arc ${edge}_transition $what $point] \
+            energy [one $library [lindex $powers 0] ${edge}_power $what $point]]
+    }
+
+    # Setup and hold of the data pin, and the clock's pulse widths
+    foreach kind {setup hold} {
+        set groups [typed $library $cell $data ${kind}_rising]
+        if {[llength $groups] != 1} {
+            error "[dict get $library path]: $name/$data has [llength $groups] ${kind}_rising groups, not one"
+        }
+        foreach edge {rise fall} {
+            dict set result ${kind}_$edge [one $library [lindex $groups 0] ${edge}_constraint "$kind of $name/$data" $constraint]
+        }
+    }
+    set groups [typed $library $cell $clock min_pulse_width]
+    if {[llength $groups] != 1} {
+        error "[dict get $library path]: $name/$clock has [llength $groups] min_pulse_width groups, not one"
+    }
+    dict set result pulse_high [one $library [lindex $groups 0] rise_constraint "pulse width of $name/$clock" $constraint]
+    dict set result pulse_low [one $library [lindex $groups 0] fall_constraint "pulse width of $name/$clock" $constraint]
+    return $result
+}
+
+# Find the middle point of a flop's setup table: clock slew and data slew in ns
+proc sheet::constraint_point {library name} {
+    set cell [libread::cell $library $name]
+    foreach pin [libread::groups [dict get $cell body] pin] {
+        foreach timing [libread::groups [lindex $pin 1] timing] {
+            if {[libread::attribute [lindex $timing 1] timing_type] ne "setup_rising"} {
+                continue
+            }
+            foreach table [libread::groups [lindex $timing 1] rise_constraint] {
+                set body [lindex $table 1]
+                set related [libread::index $library [lindex $table 2] "index_1 of the setup of $name" [lindex [libread::complex $body index_1] 0]]
+                set constrained [libread::index $library [lindex $table 2] "index_2 of the setup of $name" [lindex [libread::complex $body index_2] 0]]
+                return [dict create related [middle $related "index_1 of the setup of $name"] \
+                    constrained [middle $constrained "index_2 of the setup of $name"]]
+            }
+        }
+    }
+    error "[dict get $library path]: the cell $name has no setup_rising table"
+}
+
 # Read one cell's figures from one Liberty at a point
-proc sheet::figures {library name slew load} {
+proc sheet::figures {library name slew load {constraint ""}} {
     set cell [libread::cell $library $name]
     if {[catch {
         set result [dict create pins [pins $library $cell] leakage [leakage $library $cell] timing {}]
-        if {$slew ne ""} {
+        if {[llength [libread::groups [dict get $cell body] ff]] > 0} {
+            dict set result flop [flop_timing $library $cell $slew $load $constraint]
+        } elseif {$slew ne ""} {
             dict set result timing [timing $library $cell $slew $load]
         }
     } message]} {
@@ -325,7 +434,30 @@ proc sheet::functions {library name description} {
     } elseif {[dict get $description state] ne ""} {
         error "[dict get $library path]: $name has no statetable, but the arc description has a state"
     }
-    return [dict create outputs $result state $state]
+
+    # A flop's ff group must match the arc description's flop line
+    set flop {}
+    set wanted [expr {[dict exists $description flop] ? [dict get $description flop] : ""}]
+    set groups [libread::groups [dict get $cell body] ff]
+    if {[llength $groups] > 1} {
+        error "[dict get $library path]: $name has more than one ff group"
+    }
+    if {[llength $groups] == 1} {
+        lassign [lindex $groups 0] arguments body offset
+        if {$wanted eq ""} {
+            libread::fail $library $offset "$name has an ff group, but the arc description has no flop"
+        }
+        set clocked [expr {[dict get $wanted edge] eq "rise" ? [dict get $wanted clock] : "![dict get $wanted clock]"}]
+        set found [list $arguments [libread::attribute $body clocked_on] [libread::attribute $body next_state]]
+        set expected [list [list [dict get $wanted node] [dict get $wanted inverse]] $clocked [dict get $wanted next]]
+        if {$found ne $expected} {
+            libread::fail $library $offset "the ff group of $name ([join $found {, }]) differs from the arc description ([join $expected {, }])"
+        }
+        set flop $wanted
+    } elseif {$wanted ne ""} {
+        error "[dict get $library path]: $name has no ff group, but the arc description has a flop"
+    }
+    return [dict create outputs $result state $state flop $flop]
 }
 
 # Format a figure with three significant digits or so
@@ -381,6 +513,10 @@ proc sheet::document {entry} {
             lappend rows [list $output "`[string map {| \\|} $function]`"]
         }
         lappend lines {*}[table {output function} $rows] ""
+        set flop [dict get $entry functions flop]
+        if {$flop ne ""} {
+            lappend lines "[dict get $flop node] is the cell's stored state. It takes the value of `[dict get $flop next]` at each [expr {[dict get $flop edge] eq "rise" ? "rising" : "falling"}] edge of [dict get $flop clock] and holds it in between." ""
+        }
         set state [dict get $entry functions state]
         if {$state ne ""} {
             set node [dict get $state node]
@@ -453,6 +589,51 @@ proc sheet::document {entry} {
         append text " $cell has no counterpart in sky130_fd_sc_hd, so there are no kit columns."
     }
     lappend lines $text ""
+    set flop [expr {[dict exists $entry functions] ? [dict get $entry functions flop] : ""}]
+    if {$flop ne ""} {
+        set clock [dict get $flop clock]
+        set data [dict get $flop data]
+        set text [format "Clock-to-output figures are read at a %s slew of %g ns and a load of %g fF, the middle point of the first `cell_rise` table of %s in %s." \
+            $clock [dict get $entry slew] [expr {[dict get $entry load] * 1e3}] [dict get $entry point_cell] [dict get $kit tt]]
+        append text [format " Setup and hold are read at a %s slew of %g ns and a %s slew of %g ns, the middle point of its setup table, and the pulse widths at the same %s slew." \
+            $clock [dict get $entry constraint related] $data [dict get $entry constraint constrained] $clock]
+        append text " Between table points, each table is interpolated bilinearly."
+        lappend lines $text ""
+        set rows {}
+        foreach {edge label} {rise rising fall falling} {
+            foreach {key name unit} {delay "clock to output" ps slew slew ps energy "internal energy" fJ} {
+                set row [list "$name, $label output ($unit)"]
+                foreach column $columns {
+                    lassign $column side corner
+                    lappend row [figure [expr {[dict get $entry figures $corner $side flop $edge $key] * 1e3}]]
+                }
+                lappend rows $row
+            }
+        }
+        foreach {key name} [list setup_rise "setup, $data rising" setup_fall "setup, $data falling" \
+                hold_rise "hold, $data rising" hold_fall "hold, $data falling" \
+                pulse_high "minimum pulse width, $clock high" pulse_low "minimum pulse width, $clock low"] {
+            set row [list "$name (ps)"]
+            foreach column $columns {
+                lassign $column side corner
+                lappend row [figure [expr {[dict get $entry figures $corner $side flop $key] * 1e3}]]
+            }
+            lappend rows $row
+        }
+        set row [list "leakage (pW)"]
+        foreach column $columns {
+            lassign $column side corner
+            lappend row [figure [expr {[dict get $entry figures $corner $side leakage value] * 1e3}]]
+        }
+        lappend rows $row
+        lappend lines {*}[table $header $rows] ""
+        set sources [lsort -unique [lmap column $columns {dict get $entry figures [lindex $column 1] [lindex $column 0] leakage source}]]
+        lappend lines "The internal energy of each output edge is the `internal_power` of the output from $clock, and the leakage is the [join $sources { or the }] of each Liberty. A negative hold lets $data change before the clock edge." ""
+        if {$kit_cell ne ""} {
+            lappend lines "The kit's internal power tables rise with the load by about half of C·VDD² on a rising output and fall by as much on a falling one, while the project's leave the load's energy out, so the two libraries' energies are not alike at any load." ""
+        }
+        return [join $lines \n]\n
+    }
     if {$timed} {
         set text [format "Every figure is read at an input slew of %g ns and a load of %g fF" [dict get $entry slew] [expr {[dict get $entry load] * 1e3}]]
         append text ", the middle point of the first `cell_rise` table of [dict get $entry point_cell] in [dict get $kit tt]"
@@ -564,11 +745,20 @@ proc sheet::entry {cell views kit_libraries libraries} {
         dict set entry point_cell $point
         set entry [dict merge $entry [midpoint [dict get $kit_libraries tt] $point]]
     }
+    dict set entry constraint {}
+    if {[dict get $entry functions flop] ne ""} {
+        if {$kit_cell eq ""} {
+            error "$cell is a flop with no kit counterpart, so its sheet has no setup point"
+        }
+        dict set entry constraint [constraint_point [dict get $kit_libraries tt] $kit_cell]
+    }
 
     foreach corner $corners {
-        dict set entry figures $corner ours [figures [dict get $libraries $corner] $cell [dict get $entry slew] [dict get $entry load]]
+        dict set entry figures $corner ours [figures [dict get $libraries $corner] $cell [dict get $entry slew] \
+            [dict get $entry load] [dict get $entry constraint]]
         if {$kit_cell ne ""} {
-            dict set entry figures $corner kit [figures [dict get $kit_libraries $corner] $kit_cell [dict get $entry slew] [dict get $entry load]]
+            dict set entry figures $corner kit [figures [dict get $kit_libraries $corner] $kit_cell [dict get $entry slew] \
+                [dict get $entry load] [dict get $entry constraint]]
         }
     }
     check_pins $entry

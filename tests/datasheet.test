@@ -151,6 +151,38 @@ test datasheet-lookup-delay {a delay table gives the same value as the slew and 
     format %.6f [libread::lookup $library $group delay {slew 0.125 load 0.0035}]
 } -result 0.166250
 
+# Flops
+
+test datasheet-flop-kit {dfxtp_1's figures at its own middle points are the kit's table values} -body {
+    set point [sheet::constraint_point [dict get $kit_libraries tt] sky130_fd_sc_hd__dfxtp_1]
+    set middle [sheet::midpoint [dict get $kit_libraries tt] sky130_fd_sc_hd__dfxtp_1]
+    set figures [sheet::figures [dict get $kit_libraries tt] sky130_fd_sc_hd__dfxtp_1 \
+        [dict get $middle slew] [dict get $middle load] $point]
+    set flop [dict get $figures flop]
+    list $point [rounded [list [dict get $flop setup_rise] [dict get $flop setup_fall] [dict get $flop hold_rise] \
+        [dict get $flop hold_fall] [dict get $flop pulse_high] [dict get $flop pulse_low]]] \
+        [format %.4f [dict get $flop rise delay]] [dict get $flop clock] [dict get $flop data]
+} -result {{related 0.5 constrained 0.5} {0.0837871 0.199754 -0.0602559 -0.140822 0.833333 0.833333} 0.3697 CLK D}
+
+test datasheet-flop-case-no-output {a flop with no output fails, naming the cell} -body {
+    sheet::flop_timing $library [libread::cell $library case_flop] 0.2 0.002 {related 0.2 constrained 0.2}
+} -returnCodes error -match glob -result {*cases.lib: case_flop has 0 outputs, and a flop's sheet reads one}
+
+test datasheet-flop-no-ff {an arc description with a flop fails against a cell without an ff group} -body {
+    set description [dict create outputs Y functions {Y !A} state {} flop {node IQ inverse IQ_N clock CLK edge rise data D next D}]
+    sheet::functions $library case_inv $description
+} -returnCodes error -match glob -result {*cases.lib: case_inv has no ff group, but the arc description has a flop}
+
+test datasheet-flop-clock-differs {an ff group clocked on another pin than the arc description's fails} -body {
+    set description [dict create outputs Q functions {Q IQ} state {} flop {node IQ inverse IQ_N clock D edge rise data CLK next CLK}]
+    sheet::functions [dict get $kit_libraries tt] sky130_fd_sc_hd__dfxtp_1 $description
+} -returnCodes error -match glob -result {*the ff group of sky130_fd_sc_hd__dfxtp_1 (IQ IQ_N, CLK, D) differs from the arc description (IQ IQ_N, D, CLK)}
+
+test datasheet-flop-matches {an ff group that matches the arc description is returned with the functions} -body {
+    set description [dict create outputs Q functions {Q IQ} state {} flop {node IQ inverse IQ_N clock CLK edge rise data D next D}]
+    dict get [sheet::functions [dict get $kit_libraries tt] sky130_fd_sc_hd__dfxtp_1 $description] flop
+} -result {node IQ inverse IQ_N clock CLK edge rise data D next D}
+
 # Leakage
 
 test datasheet-leakage-cell {cell_leakage_power is taken when the cell has it} -body {
