@@ -1,6 +1,6 @@
 # Tilqa library build
 
-CELLS := inv_1 tap_1 fill_1 fill_2 maj3_1 celem2k_1 buf_2 conb_1
+CELLS := inv_1 tap_1 fill_1 fill_2 maj3_1 celem2k_1 buf_2 conb_1 tgff_1
 SITE := tilqa12t
 TEMPLATE := tilqa/template.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

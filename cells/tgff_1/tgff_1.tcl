@@ -88,7 +88,6 @@ draw::rect li1 5.66 2.84 5.83 4.08
 # Strap each drain node from the n side to the p side on met1
 # The lines cross the cell on li1, so every node they pass is strapped on met1.
 foreach {x top lines} {
-    0.26 3.48 {}
     0.69 3.48 1.87
     1.12 3.48 {}
     2.05 3.455 2.41
@@ -102,6 +101,11 @@ foreach {x top lines} {
         draw::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 }
+
+# Strap D from above its pin, so that the pin keeps two crossings clear of mcon.2
+draw::rect met1 0.145 1.385 0.375 3.625
+draw::rect mcon 0.175 1.445 0.345 1.615
+draw::rect mcon 0.175 3.395 0.345 3.565
 
 # Strap s at the narrow width beside CLK, so that CLK's access pads keep met1.2
 draw::rect met1 5.155 0.385 5.295 3.60
@@ -120,7 +124,7 @@ draw::rect li1 2.98 2.325 5.31 2.495
 draw::rect li1 0.31 2.865 3.92 3.035
 
 # Add the pins
-draw::pin D input 0.145 0.365 0.345 0.935
+draw::pin D input 0.145 0.365 0.345 1.615
 draw::rect li1 4.415 0.935 4.915 1.105
 draw::pin CLK input 4.745 0.935 4.915 1.615
 draw::pin Q output 6.09 0.31 6.295 3.575
