@@ -106,7 +106,7 @@ if {$violations != 0} {
     exit 1
 }
 
-# Report the timing of the virtual-clock paths
+# Report the timing of the clk paths
 report_checks -path_delay max -format end -group_path_count 5
 report_design_area
 

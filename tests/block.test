@@ -20,10 +20,17 @@ proc generate {args} {
     block::main [list {*}$args $scratch/block.v $scratch/block.sdc {*}$::lefs]
 }
 
+# Read the committed models, and tgff_1's behaviour from its cell folder until it is characterised
+proc models {} {
+    set models [lmap cell {inv_1 buf_2 maj3_1 celem2k_1 conb_1} {file join verilog $cell.v}]
+    lappend models cells/tgff_1/tgff_1.v
+    return $models
+}
+
 # Count instances by cell with Yosys, which also checks every pin name against the models
 proc census {} {
     global scratch
-    set models [lmap cell {inv_1 buf_2 maj3_1 celem2k_1 conb_1} {file join verilog $cell.v}]
+    set models [models]
     set log [exec env TMPDIR=/tmp yosys -p "read_verilog -lib $models; read_verilog $scratch/block.v;\
         hierarchy -top tilqa_block -check; stat" 2>@1]
     set counts [dict create]
@@ -33,16 +40,16 @@ proc census {} {
     return $counts
 }
 
-test block-default {the default block holds 7 cells a slice and one tie a tied slice} -body {
+test block-default {the default block holds 8 cells a slice and one tie a tied slice} -body {
     puts "block: generating the default block"
     generate
     census
-} -result {buf_2 52 celem2k_1 104 conb_1 4 inv_1 156 maj3_1 52}
+} -result {buf_2 52 celem2k_1 104 conb_1 4 inv_1 156 maj3_1 52 tgff_1 52}
 
 test block-small {a small block follows its options} -body {
     generate --bits 3 --ties 1
     census
-} -result {buf_2 4 celem2k_1 8 conb_1 1 inv_1 12 maj3_1 4}
+} -result {buf_2 4 celem2k_1 8 conb_1 1 inv_1 12 maj3_1 4 tgff_1 4}
 
 test block-no-ties {without ties the block has no tie cell} -body {
     generate --bits 2 --ties 0
@@ -81,19 +88,36 @@ test block-sdc {the constraints drive the inputs from the buffer cell} -body {
     regexp -line {^set_driving_cell -lib_cell buf_2 -pin X \[all_inputs\]$} $text
 } -result 1
 
-# Simulate a small block with the cells' Verilog models over every input
-test block-function {y is the vote of each slice and yn its complement, ties giving OR and AND} -body {
+test block-sdc-clock {the clock is the clk port, and no input delay is set on it} -body {
+    generate --bits 2
+    set channel [open $scratch/block.sdc]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^create_clock -name clk -period 5.0 \[get_ports clk\]$} $text] \
+        [regexp -line {^set_input_delay 1.0 -clock clk \[all_inputs -no_clocks\]$} $text]
+} -result {1 1}
+
+test block-flop-pin {a flop role given a cell without the flop's pins stops the generator} -body {
+    generate --flop buf_2
+} -returnCodes error -result {block: cell buf_2 has no pin D, which the flop needs}
+
+# Simulate a small block with the cells' models over every input
+# Each vector is held for a clock period: before the rising edge y must still show the previous
+# vote, after it the new one, while yn follows the inputs at once.
+test block-function {y is the vote of each slice one clock later and yn its complement, ties giving OR and AND} -body {
     generate --bits 3 --ties 2
     set bench [open $scratch/bench.v w]
     puts $bench {
 `timescale 1ns / 1ps
 module bench;
+    reg clk;
     reg [2:0] a, b, c;
     wire [4:0] y, yn;
-    reg [4:0] expected;
+    reg [4:0] expected, previous;
     integer vector, errors;
-    tilqa_block dut (.a(a), .b(b), .c(c), .y(y), .yn(yn));
+    tilqa_block dut (.clk(clk), .a(a), .b(b), .c(c), .y(y), .yn(yn));
     initial begin
+        clk = 0;
         errors = 0;
         for (vector = 0; vector < 512; vector = vector + 1) begin
             {a, b, c} = vector;
@@ -101,15 +125,20 @@ module bench;
             expected[2:0] = (a & b) | (b & c) | (a & c);
             expected[3] = a[0] | b[0];
             expected[4] = a[1] & b[1];
-            if (y !== expected || yn !== ~expected) errors = errors + 1;
+            if (yn !== ~expected) errors = errors + 1;
+            if (vector > 0 && y !== previous) errors = errors + 1;
+            clk = 1;
+            #5;
+            if (y !== expected) errors = errors + 1;
+            clk = 0;
+            previous = expected;
         end
         $display("vectors 512 errors %0d", errors);
         $finish;
     end
 endmodule}
     close $bench
-    set models [lmap cell {inv_1 buf_2 maj3_1 celem2k_1 conb_1} {file join verilog $cell.v}]
-    exec iverilog -o $scratch/bench.vvp $scratch/bench.v $scratch/block.v {*}$models
+    exec iverilog -o $scratch/bench.vvp $scratch/bench.v $scratch/block.v {*}[models]
     lindex [regexp -inline -line {^vectors .*$} [exec vvp -n $scratch/bench.vvp]] 0
 } -result {vectors 512 errors 0}
 

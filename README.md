@@ -86,15 +86,18 @@ it has just built, and allows Liberty figures to differ by 1 % or 0.5 ps.
 
 The block proves that the template routes. It is an array of voted bits: each slice votes three
 inputs in maj3_1, fans the vote out through buf_2 and delays it through three inv_1, and two
-celem2k_1 filter the vote and its complement against their delayed copies. Tied slices take
-their third input from conb_1, so they vote two inputs against a constant and form an OR or an
-AND. The default block has 48 voted bits and 4 tied slices.
+celem2k_1 filter the vote and its complement against their delayed copies. A tgff_1 then
+registers the filtered vote on the rising edge of `clk`, so `y` follows the vote one clock later,
+while `yn` is not registered. Tied slices take their third input from conb_1, so they vote two
+inputs against a constant and form an OR or an AND. The default block has 48 voted bits and 4
+tied slices.
 
 | port | width | meaning |
 |---|---|---|
+| `clk` | 1 | the clock of every tgff_1 |
 | `a`, `b`, `c` | 48 | the three copies of each bit |
-| `y` | 52 | the vote of each slice (bits 48 to 51 are a OR b and a AND b of bits 0 to 3, alternately) |
-| `yn` | 52 | the complement of `y` |
+| `y` | 52 | the vote of each slice, registered (bits 48 to 51 are a OR b and a AND b of bits 0 to 3, alternately) |
+| `yn` | 52 | the complement of the vote, not registered |
 
 | cell | instances |
 |---|---|
@@ -103,9 +106,10 @@ AND. The default block has 48 voted bits and 4 tied slices.
 | inv_1 | 156 |
 | celem2k_1 | 104 |
 | conb_1 | 4 |
+| tgff_1 | 52 |
 
-`block/block.tcl` writes the structural Verilog and an SDC (a virtual 5 ns clock with 1 ns of
-input and output delay, inputs driven by buf_2 and 5 fF on each output). It reads the cells'
+`block/block.tcl` writes the structural Verilog and an SDC (a 5 ns clock on `clk` with 1 ns
+of input and output delay on the other ports, inputs driven by buf_2 and 5 fF on each output). It reads the cells'
 LEF views first, and stops with an error that names the cell when the library lacks a cell the
 block asks for, or a pin that the block wires. The cell of each role can be changed for a trial:
 
@@ -118,8 +122,10 @@ them. tap_1 is inserted as the tap and the end cap. `tapcell` staggers the taps 
 rows, so its distance is half the template's in-row pitch (65 sites, 29.9 um), and the script
 measures the widest spacing of neighbouring taps in each row and stops when it exceeds the
 pitch. The power grid follows the met1 rails, with met4 and met5 straps. Placement is followed
-by fill_2 and fill_1 as fillers, and routing uses met1 to met5 with the seed 42. The committed
-typical Liberty serves only the timing report in the log. `block/merge.py` then replaces each
+by fill_2 and fill_1 as fillers, and routing uses met1 to met5 with the seed 42. No clock tree
+is built, and `clk` is routed as an ordinary net to its 52 flops. The committed typical
+Liberty serves only the timing report in the log, which leaves out the paths through a cell that
+has no Liberty yet (OpenROAD warns with ORD-2011). `block/merge.py` then replaces each
 cell's abstract in the routed DEF with the cell's built GDS in KLayout, and stops when a placed
 cell has no GDS.
 
@@ -355,6 +361,6 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/pins.test` | the pins check on inv_1 against a hand count, the access pad at the met1.6 area limit and one grid step under it, a pad on another net's strap, a pin at the count and one short of it, a clock pin, pins by `USE`, the contact at the li1 enclosure limit and one grid step past it, and Magic runs that fail or print garbled lines |
 | `tests/tilqa.test` | the `tilqa` command's options and errors, two tap cells with and without `--tap`, a template in another folder, nested figures read back as JSON, and the report against its inputs |
 | `tests/wellports.test` | Magic's own extraction of the fill cells and inv_1, with VPB on the n-well and VNB on the substrate, and extraction files that must fail |
-| `tests/block.test` | the block generator's cell counts (read back by Yosys), its function simulated in Icarus Verilog over every input of a small block, a cell or pin the library lacks, a missing or garbled LEF, the GDS merge of two placed cells and of one whose GDS is missing, and the tap spacing measure at the pitch, one grid step past it and with unequal rows in both orders |
+| `tests/block.test` | the block generator's cell counts (read back by Yosys), its clock and input delays in the constraints, its function simulated in Icarus Verilog over every input of a small block with `y` one clock later, a cell or pin the library lacks, a missing or garbled LEF, the GDS merge of two placed cells and of one whose GDS is missing, and the tap spacing measure at the pitch, one grid step past it and with unequal rows in both orders |
 | `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
