@@ -35,7 +35,7 @@ test check-library {the built library passes the tclsh checks} -body {
     lassign [tilqa check --only wells,edges,taps --results $scratch/all.json] code output
     set data [results $scratch/all.json]
     list $code [llength [dict get $data cells]] [dict get $data not_run] [lindex [split $output \n] end]
-} -match glob -result {0 8 {pins grid} {tilqa check: 24 passed, 0 failed, 0 could not run; wrote *all.json}}
+} -match glob -result {0 9 {pins grid} {tilqa check: 27 passed, 0 failed, 0 could not run; wrote *all.json}}
 
 test check-one-cell {one cell is judged alone, against the library's tap} -body {
     lassign [tilqa check --only wells,taps --results $scratch/one.json build/gds/inv_1.gds build/lef/inv_1.lef] code output
