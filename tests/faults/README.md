@@ -17,6 +17,7 @@ passes on a clean copy.
 | `pins_access` | `pins_access.patch` | 2 free track crossings for every signal pin | A left with 1, at x 0.23 and y 1.87 um | Tilqa's pins check |
 | `taps_pitch` | `taps_pitch.patch` | every diffusion within 15.0 um (LU.2, LU.3) of a tap contact centre | taps 66 sites apart instead of 65, so diffusion halfway between them is 15.18 um away | Tilqa's taps check |
 | `celem2k_old_keeper` | `celem2k_old_keeper.patch` | Y fall within 1.0 ns at every process corner | the first keeper, nfet L 0.69 um | `spec:celem2k_corners_y_fall` |
+| `tgff_d_clk`, `tgff_d_clk_bench` | `tgff_d_clk.patch` | Q takes D at the rising edge of CLK | D and CLK of tgff_1 swapped in the schematic and the layout alike, with the pin order kept, so LVS still matches | `logic:tgff_1`, and `spec:tgff_flop_samples` |
 
 An entry for one of Tilqa's own checks runs `tclsh tilqa/tilqa.tcl check --only CHECK` on the
 copy, which must pass on the clean copy and fail on the flawed one with the line the entry names
