@@ -1,11 +1,8 @@
 # celem2k_1 over every process corner
 
-source [file join [file dirname [file normalize [info script]]] .. char kit.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval corners {
-    variable processes {tt ss ff sf fs}
-    variable temps {-40 25 100}
-    variable supplies {1.6 1.95}
     variable step_ns 5.0
     variable ramp_ns 0.05
     variable load_ff 10
@@ -86,147 +83,26 @@ proc corners::first_step_to_untaken {start untaken inputs} {
 proc corners::pwl {vectors index} {
     variable step_ns
     variable ramp_ns
-    set level [lindex $vectors 0 $index]
-    set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+    set edges {}
     for {set step 1} {$step < [llength $vectors]} {incr step} {
-        set next [lindex $vectors $step $index]
-        if {$next == $level} {
-            continue
-        }
-        set start [expr {$step * $step_ns}]
-        lappend points [format %gn $start] [expr {$level ? "{vdd}" : 0}]
-        lappend points [format %gn [expr {$start + $ramp_ns}]] [expr {$next ? "{vdd}" : 0}]
-        set level $next
+        lappend edges [list [expr {$step * $step_ns}] [lindex $vectors $step $index]]
     }
-    return "pwl([join $points { }])"
-}
-
-# Name the waveform file of one condition
-proc corners::wave_name {process temp vdd} {
-    return [format "%s_%s_%s.txt" $process [string map {- m} $temp] [string map {. v} $vdd]]
+    return [bench::pwl [lindex $vectors 0 $index] $edges $ramp_ns]
 }
 
 # Write the deck that runs one process at every temperature and supply
 proc corners::deck {process models netlist folder vectors} {
-    variable temps
-    variable supplies
     variable step_ns
     variable load_ff
     variable cell
 
     set stop [expr {[llength $vectors] * $step_ns}]
     set lines [list "* $cell at process corner $process" {*}$models]
-    lappend lines ".include $netlist" ".param vdd=[lindex $supplies 0]"
+    lappend lines ".include $netlist" ".param vdd=[lindex $bench::supplies 0]"
     lappend lines "xdut a b y vpwr 0 vpwr 0 $cell" "cload y 0 ${load_ff}f" "vsupply vpwr 0 {vdd}"
     lappend lines "va a 0 [pwl $vectors 0]" "vb b 0 [pwl $vectors 1]"
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    foreach temp $temps {
-        foreach vdd $supplies {
-            # Set the temperature after reset, because reset brings back the deck's own
-            lappend lines "alterparam vdd=$vdd" "reset" "option temp=$temp"
-            lappend lines [format "tran 20p %gn" $stop]
-            lappend lines "wrdata [file join $folder [wave_name $process $temp $vdd]] v(a) v(b) v(y)"
-            lappend lines "echo corners: ran $process $temp $vdd"
-        }
-    }
-    lappend lines "echo corners: deck done" ".endc" ".end"
+    lappend lines {*}[bench::sweep $process $folder $stop 20 {v(a) v(b) v(y)}]
     return [join $lines \n]\n
-}
-
-# Read a waveform written by wrdata: time, A, B and Y
-proc corners::read_wave {path} {
-    if {![file readable $path]} {
-        error "no waveform $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    set last -1
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {$number == 1 && [lindex $fields 0] eq "time"} {
-            if {$fields ne {time v(a) v(b) v(y)}} {
-                error "$path: unexpected columns '$fields'"
-            }
-            continue
-        }
-        if {[llength $fields] != 4} {
-            error "$path line $number: expected 4 numbers, found '$line'"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        set time [lindex $fields 0]
-        if {$time < $last} {
-            error "$path line $number: time runs backwards"
-        }
-        set last $time
-        lappend rows $fields
-    }
-    if {[llength $rows] < 2} {
-        error "$path holds fewer than two points"
-    }
-    return $rows
-}
-
-# Interpolate one column at a time
-proc corners::value_at {rows column time} {
-    set previous [lindex $rows 0]
-    if {$time < [lindex $previous 0]} {
-        error "time $time is before the waveform starts"
-    }
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t >= $time} {
-            set t0 [lindex $previous 0]
-            set v0 [lindex $previous $column]
-            set v1 [lindex $row $column]
-            if {$t == $t0} {
-                return $v1
-            }
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous $row
-    }
-    error "time $time is after the waveform ends"
-}
-
-# Find the first crossing of a level in a window, rising or falling
-proc corners::crossing {rows column level from to direction} {
-    set previous ""
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t < $from} {
-            set previous $row
-            continue
-        }
-        if {$t > $to} {
-            break
-        }
-        if {$previous ne ""} {
-            set v0 [lindex $previous $column]
-            set v1 [lindex $row $column]
-            set crossed [expr {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)}]
-            if {$crossed} {
-                set t0 [lindex $previous 0]
-                set crossing [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v1 - $v0)}]
-                if {$crossing >= $from} {
-                    return $crossing
-                }
-            }
-        }
-        set previous $row
-    }
-    return ""
 }
 
 # Judge one waveform against the walk: delays, stored levels and settled logic
@@ -256,7 +132,7 @@ proc corners::judge {rows vectors vdd} {
                     continue
                 }
                 set direction [expr {$new ? "rise" : "fall"}]
-                set time [crossing $rows $column $half $start $end $direction]
+                set time [bench::crossing $rows $column $half $start $end $direction]
                 if {$time eq ""} {
                     error "input [lindex {- A B} $column] has no edge in step $index"
                 }
@@ -265,7 +141,7 @@ proc corners::judge {rows vectors vdd} {
                 }
             }
             set direction [expr {$y ? "rise" : "fall"}]
-            set target [crossing $rows 3 $half $trigger $end $direction]
+            set target [bench::crossing $rows 3 $half $trigger $end $direction]
             set figure [expr {$y ? "y_rise_ns" : "y_fall_ns"}]
             if {$target eq ""} {
                 set delay $missing
@@ -306,7 +182,7 @@ proc corners::judge {rows vectors vdd} {
         }
 
         # Check that Y settled within the band of its rail
-        set final [value_at $rows 3 $end]
+        set final [bench::value_at $rows 3 $end]
         dict incr result steps
         if {abs($final - $y * $vdd) > $settle * $vdd} {
             dict incr result logic_errors
@@ -324,74 +200,28 @@ proc corners::judge {rows vectors vdd} {
 # Check the cell's ports in a netlist
 proc corners::check_netlist {path} {
     variable cell
-    if {![file readable $path]} {
-        error "cannot read the netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "the netlist $path has no subcircuit $cell"
-    }
-    set ports [string toupper [string trim $ports]]
-    if {[lrange $ports 0 6] ne {A B Y VPWR VGND VPB VNB}} {
-        error "$cell in $path has ports '$ports', expected A B Y VPWR VGND VPB VNB"
-    }
+    bench::check_ports $path $cell {A B Y VPWR VGND VPB VNB}
 }
 
 # Run every process and print the figures for signoff
 proc corners::main {} {
     variable missing
-    variable processes
-    variable temps
-    variable supplies
-    global env
 
-    foreach name {SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    set folder [file normalize $env(SIGNOFF_DIR)]
-    file mkdir $folder
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set settings [bench::settings]
+    set netlist [dict get $settings netlist]
+    set folder [dict get $settings folder]
     check_netlist $netlist
     set vectors [walk]
     puts "corners: walk of [llength $vectors] input vectors"
 
-    foreach process $processes {
-        # Write and run the deck of one process
-        set deck [file join $folder corners_$process.sp]
-        set channel [open $deck w]
-        puts -nonewline $channel [deck $process [kit::model_lines $library $process] $netlist $folder $vectors]
-        close $channel
-
-        # Clear old waveforms, because ngspice goes on after a failed wrdata
-        foreach temp $temps {
-            foreach vdd $supplies {
-                file delete [file join $folder [wave_name $process $temp $vdd]]
-            }
-        }
-
-        # Run from the deck's folder, so that ngspice leaves its model reports there
-        set log [file join $folder corners_$process.log]
-        set here [pwd]
-        cd $folder
-        set failed [catch {exec ngspice -b $deck >$log 2>@1} message]
-        cd $here
-        if {$failed} {
-            error "ngspice failed on $deck: $message"
-        }
-        set channel [open $log]
-        set output [read $channel]
-        close $channel
-        kit::check_log $output $deck "corners: deck done"
+    foreach process $bench::processes {
+        set models [kit::model_lines [dict get $settings library] $process]
+        bench::run_process $process [deck $process $models $netlist $folder $vectors] $folder corners
 
         # Judge each condition and print its figures
-        foreach temp $temps {
-            foreach vdd $supplies {
-                set rows [read_wave [file join $folder [wave_name $process $temp $vdd]]]
+        foreach temp $bench::temps {
+            foreach vdd $bench::supplies {
+                set rows [bench::read_wave [file join $folder [bench::wave_name $process $temp $vdd]] {time v(a) v(b) v(y)}]
                 set result [judge $rows $vectors $vdd]
                 set delays {}
                 foreach figure {y_rise_ns y_fall_ns} {

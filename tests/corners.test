@@ -12,6 +12,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source benches/celem2k_corners.tcl
 set cases tests/cases/corners
+set columns {time v(a) v(b) v(y)}
 
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "PDK_ROOT is not set, so the kit's models cannot be read"
@@ -147,50 +148,50 @@ test corners-models-missing {a missing library is an error} -body {
 
 # Waveform reader
 test corners-wave-good {a wrdata file reads as rows of four numbers} -body {
-    corners::read_wave $cases/good.txt
+    bench::read_wave $cases/good.txt $columns
 } -result {{0.0e+00 0.0 0.0 0.0} {1.0e-09 0.0 0.0 0.0}}
 
 test corners-wave-missing {a missing waveform is an error} -body {
-    corners::read_wave $cases/none.txt
+    bench::read_wave $cases/none.txt $columns
 } -returnCodes error -match glob -result {no waveform*}
 
 test corners-wave-nan {a nan from ngspice is an error} -body {
-    corners::read_wave $cases/garbled.txt
+    bench::read_wave $cases/garbled.txt $columns
 } -returnCodes error -match glob -result {*line 3: 'nan' is not a number}
 
 test corners-wave-text {a garbled number is an error} -body {
-    corners::read_wave $cases/text.txt
+    bench::read_wave $cases/text.txt $columns
 } -returnCodes error -match glob -result {*line 3: '1.0x' is not a number}
 
 test corners-wave-short {a row with a missing column is an error} -body {
-    corners::read_wave $cases/short_row.txt
+    bench::read_wave $cases/short_row.txt $columns
 } -returnCodes error -match glob -result {*line 3: expected 4 numbers*}
 
 test corners-wave-backwards {time that runs backwards is an error} -body {
-    corners::read_wave $cases/backwards.txt
+    bench::read_wave $cases/backwards.txt $columns
 } -returnCodes error -match glob -result {*line 3: time runs backwards}
 
 test corners-wave-columns {columns in another order are an error} -body {
-    corners::read_wave $cases/columns.txt
+    bench::read_wave $cases/columns.txt $columns
 } -returnCodes error -match glob -result {*unexpected columns*}
 
 test corners-wave-one {a single point is an error} -body {
-    corners::read_wave $cases/one_point.txt
+    bench::read_wave $cases/one_point.txt $columns
 } -returnCodes error -match glob -result {*fewer than two points}
 
 # Crossings and interpolation
 test corners-crossing {a rising crossing is interpolated between points} -body {
     set rows {{0 0 0 0} {1e-9 0 0 1.0} {2e-9 0 0 1.8}}
-    format %.4e [corners::crossing $rows 3 0.9 0 3e-9 rise]
+    format %.4e [bench::crossing $rows 3 0.9 0 3e-9 rise]
 } -result 9.0000e-10
 
 test corners-crossing-none {no crossing in the window gives an empty result} -body {
     set rows {{0 0 0 0} {1e-9 0 0 1.0} {2e-9 0 0 1.8}}
-    list [corners::crossing $rows 3 0.9 0 3e-9 fall] [corners::crossing $rows 3 1.9 0 3e-9 rise]
+    list [bench::crossing $rows 3 0.9 0 3e-9 fall] [bench::crossing $rows 3 1.9 0 3e-9 rise]
 } -result {{} {}}
 
 test corners-value {a value between points is interpolated} -body {
-    corners::value_at {{0 0 0 0} {2e-9 0 0 1.0}} 3 0.5e-9
+    bench::value_at {{0 0 0 0} {2e-9 0 0 1.0}} 3 0.5e-9
 } -result 0.25
 
 # Judging a walk
@@ -310,8 +311,8 @@ test corners-against-keeper-deck {the walk's delays match the keeper deck's at s
     set netlist [file normalize build/schem/celem2k_1.spice]
     corners::check_netlist $netlist
     set models [kit::model_lines $library sf]
-    set corners::temps {-40}
-    set corners::supplies {1.6}
+    set bench::temps {-40}
+    set bench::supplies {1.6}
 
     # Run the walk's deck on the keeper deck's input sequence
     set folder [file join $scratch walk]
@@ -322,7 +323,7 @@ test corners-against-keeper-deck {the walk's delays match the keeper deck's at s
     close $channel
     cd $folder
     exec ngspice -b $deck >[file join $folder walk.log] 2>@1
-    set walk [corners::judge [corners::read_wave [file join $folder [corners::wave_name sf -40 1.6]]] $sequence 1.6]
+    set walk [corners::judge [bench::read_wave [file join $folder [bench::wave_name sf -40 1.6]] $columns] $sequence 1.6]
 
     # Run the keeper deck with its own .meas lines
     set channel [open [file join $root benches celem2k_keeper.sp]]
@@ -350,8 +351,8 @@ test corners-against-keeper-deck {the walk's delays match the keeper deck's at s
 } -cleanup {
     cd $root
     file delete -force [file join $scratch walk]
-    set corners::temps {-40 25 100}
-    set corners::supplies {1.6 1.95}
+    set bench::temps {-40 25 100}
+    set bench::supplies {1.6 1.95}
 } -result {1 1 1}
 
 tcltest::cleanupTests
