@@ -18,6 +18,13 @@ inverter pair prints, at an input slew of 0.12 ns and a load of 0.01 pF (2 ns st
 | `short.txt` | | fails on a line one field short |
 | `missing.txt` | | fails with no line for the kit cell's second leakage state |
 | `twice.txt` | | fails on one event line given twice |
+| `flop.txt` | | the flip-flop deck's lines for tgff_1 and sky130_fd_sc_hd__dfxtp_1, with the hand sums in the test |
+| `flop_garbled.txt` | | fails on an energy that ngspice left as `$&energy_kit` |
+| `flop_missing.txt` | | fails with no line for the third search of tgff_1 |
+| `flop_bracket.txt` | | fails because the failing end of tgff_1's first setup search passes |
+| `flop_bracket_pass.txt` | | fails because the passing end of the kit cell's last hold search fails |
+| `flop_state.txt` | | fails because the kit cell's Q is at 0.2 V in a leakage state that stores 1 |
 
-A missing kit Liberty (`nokit.lib`), a cell missing from `kit.lib`, the port checks, the decks
-and the choice of the slowest side state are built in the test itself, so they have no files here.
+A missing kit Liberty (`nokit.lib`), a cell missing from `kit.lib`, the port checks, the decks,
+the choice of the slowest side state and the flip-flop netlists with other ports or a missing
+storage node are built in the test itself, so they have no files here.
