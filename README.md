@@ -314,6 +314,29 @@ The fault `celem2k_old_keeper` (`tests/faults/celem2k_old_keeper.patch`) puts ba
 keeper (nfet L 0.69 um at 6 sites), which never lets Y fall at sf, -40 °C and 1.6 V, and
 `signoff`'s faults check requires the corner bench to fail on it.
 
+Every latch's feedback is run at every process corner too, even where it is closed through a
+clocked gate and not ratioed. The flip-flop tgff_1 has two benches of the same kinds, which
+share one timing pattern: 20 rising clock edges at a 10 ns period, a bit of D for each edge
+(single bits, runs of three and five, and both Q edges after each run), and D pulsing to the
+other level and back in 6 low and 7 high clock phases, each edge of a pulse at least 2 ns from
+a rising clock edge. The clock and D ramps last 100 ps and Q carries 5 fF.
+
+| bench | kind | conditions | figures |
+|---|---|---|---|
+| `benches/tgff_flop.sp` | deck | tt and ss, at -40, 25 and 100 °C and 1.6 and 1.95 V | `wrong_samples`, the edges after which Q, sampled 0.1 ns before the next rising edge, is not within 10 % of the supply of the bit; `q_excursion_ratio`, the largest distance of Q from its rail from 2 ns after each edge to the next, as a share of the supply |
+| `benches/tgff_corners.tcl` | command | the kit's tt, ss, ff, sf and fs sections, each at -40, 25 and 100 °C and 1.6 and 1.95 V | the same figures from the waveform of each condition, and the slowest clock-to-Q in its progress lines |
+
+The deck is written by the command, so that both run the same pattern. After a change to the
+pattern you write it again and commit it (`tests/flop.test` compares the two):
+
+    tclsh benches/tgff_corners.tcl --deck benches/tgff_flop.sp
+    SIGNOFF_NETLIST=build/schem/tgff_1.spice SIGNOFF_DIR=build/tgff_corners tclsh benches/tgff_corners.tcl
+
+`benches/bench.tcl` holds what both command benches share: the waveform reader, crossings, the
+sweep of temperatures and supplies, and the run of one process. A copy of the tgff_1 schematic
+netlist with D and CLK swapped on every device gives 9 wrong samples of 20 and a Q excursion of
+1.03 at tt, 25 °C and 1.8 V, and `tests/flop.test` requires wrong samples there.
+
 The cells with no logic (tap_1, fill_1 and fill_2) have no Liberty. `benches/rails.sp` stands in
 for their logic and arcs checks: it ramps each cell's supply and reports the capacitance the cell
 adds between VPWR and VGND (at most 1 fF) and the current between them once the supply is steady
@@ -333,7 +356,14 @@ substrate node (`tilqa/wellports.tcl`).
 
 `benches/compare.tcl` sets each logic cell beside its kit cell and writes `doc/compare.md`. It
 is not a sign-off bench, and CI does not run it. You run it with `make compare`. The pairs are
-listed in one table at the top of the script, and a new cell needs only its row.
+listed in one table at the top of the script, and a new cell needs only its row. The flip-flop
+tgff_1 is set beside sky130_fd_sc_hd__dfxtp_1 in a deck of its own, which times clock-to-Q,
+searches setup and hold by bisection, and takes the pin capacitances, the energy per cycle at two
+data activities and the leakage in every state. Its leakage operating points are steered by
+nodesets on each cell's storage nodes, which the script lists by name. When
+`build/doc/kitchar.md` exists, the page ends with it as written, and otherwise the page says that
+the section was not written and the script prints a warning. It also warns, and the page says so,
+when tgff_1 has no LEF or its netlist in `build/extracted/` is the schematic netlist.
 
 ## Tests
 
@@ -347,8 +377,9 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/template.test` | the template's values, profiles, tap pitch, marker layer and layers not judged at the edges against the kit |
 | `tests/draw.test` | layout scripts that must stop with an error naming the script, pin labels on the track crossing nearest each pin's centre whose contact the pin encloses, a clock pin's `USE`, and every mask hint rectangle in the GDS in three environments |
 | `tests/netlist.test` | schematic netlists and their port order |
-| `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state |
+| `tests/compare.test` | the kit comparison's mid point, result lines, hand sums and choice of the slowest side state; the flip-flop pair's hand sums, brackets without a boundary, garbled and missing lines, ports and storage nodes, and its clock-to-Q against a plain deck and the kit cell's figures against the kit's Liberty |
 | `tests/corners.test` | the corner bench's model reader, walk, waveform reader and judgement, and its delays against the keeper deck's own measures at sf, -40 °C, 1.6 V |
+| `tests/flop.test` | the flop bench's pattern, its samples and excursions on each side of their limits, the worst in both orders, garbled waveforms, the command's failures, a copy with D and CLK swapped, and its figures against the sign-off deck's own measures |
 | `tests/gds.test` | the GDS reader against KLayout's own flattening on a reference library, a path library and the kit's sky130_fd_sc_hd__ha_1, and every file it must refuse |
 | `tests/lef.test` | the LEF reader on the committed views, and every file it must refuse |
 | `tests/checks.test` | the wells, edges, grid and taps checks on each side of their limits, cells off the site, narrowed rails and a short marker, the pins each `USE` brings into the grid check, inv_1's nearest shape and the tap pitch against hand calculations |
