@@ -517,8 +517,8 @@ proc compare::flop_section {flop notes} {
     set clock [dict get $flop clock]
     set lines [list "## $ours beside $kit" ""]
     lappend lines "$ours is a positive-edge D flip-flop built from a transmission-gate master latch and slave latch, each with its feedback closed through a clocked transmission gate. It is set beside $kit in one ngspice deck that holds both cells, on the same models, supply and temperature as the pairs above." ""
-    foreach note $notes {
-        lappend lines "Note that in this run [string trimright $note .]. The page must be written again once the cell is drawn and extracted." ""
+    if {[llength $notes] > 0} {
+        lappend lines "Note that in this run [join $notes {, and }]. The page must be written again once the cell is drawn and extracted." ""
     }
 
     lappend lines "### Conditions" ""
