@@ -3,7 +3,7 @@
 
 Each release-1 logic cell of Tilqa is set beside the sky130_fd_sc_hd cell of the same function. Both cells of a pair are simulated in one ngspice deck, on the netlists that `signoff extract` writes for them, with the kit's own tt models at 1.8 V and 25 °C. Every simulated figure of the two cells therefore comes from the same run at the same conditions.
 
-celem2k_1 has no counterpart in sky130_fd_sc_hd, so it is not compared.
+celem2k_1 has no counterpart in sky130_fd_sc_hd, so it is not compared. The flip-flop tgff_1 is set beside sky130_fd_sc_hd__dfxtp_1 in a section of its own.
 
 ## Conditions
 
@@ -79,6 +79,56 @@ The ratio is our figure over the kit's, and a ratio beyond a factor of 2 either 
 | arc of the falling output | A falls (B=0, C=1) | C falls (A=0, B=1) | |
 | devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt | |
 
+## tgff_1 beside sky130_fd_sc_hd__dfxtp_1
+
+tgff_1 is a positive-edge D flip-flop built from a transmission-gate master latch and slave latch, each with its feedback closed through a clocked transmission gate. It is set beside sky130_fd_sc_hd__dfxtp_1 in one ngspice deck that holds both cells, on the same models, supply and temperature as the pairs above.
+
+Note that in this run tgff_1 has no LEF in build/lef, so its area is not given, and the tgff_1 netlist in build/extracted is its schematic netlist, without parasitics. The page must be written again once the cell is drawn and extracted.
+
+### Conditions
+
+Every point is the middle point of a table of sky130_fd_sc_hd__dfxtp_1 in sky130_fd_sc_hd__tt_025C_1v80. Q carries the load of the clock-to-Q point in every run.
+
+| figures | clock slew (ns) | D slew (ns) | Q load (pF) | kit table |
+|---|---|---|---|---|
+| clock-to-Q, pin capacitance, energy | 0.122474 | 0.122474 | 0.00900162 | `cell_rise` |
+| setup, rising D | 0.5 | 0.5 | 0.00900162 | `rise_constraint` of `setup_rising` |
+| setup, falling D | 0.5 | 0.5 | 0.00900162 | `fall_constraint` of `setup_rising` |
+| hold, rising D | 0.5 | 0.5 | 0.00900162 | `rise_constraint` of `hold_rising` |
+| hold, falling D | 0.5 | 0.5 | 0.00900162 | `fall_constraint` of `hold_rising` |
+
+### Results
+
+| figure | tgff_1 | sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---|---|---|
+| clock-to-Q, rising Q (ps) | 210 | 380 | 0.55 |
+| clock-to-Q, falling Q (ps) | 235 | 366 | 0.64 |
+| setup, rising D (ps) | 54.2 | 95.7 | 0.57 |
+| setup, falling D (ps) | 102 | 224 | **0.46** |
+| hold, rising D (ps) | 7.08 | -64.0 | n/a |
+| hold, falling D (ps) | -82.3 | -146 | n/a |
+| D capacitance (fF) | 2.76 | 1.83 | 1.51 |
+| CLK capacitance (fF) | 1.37 | 2.04 | 0.67 |
+| energy per cycle, 10 % activity (fJ) | 20.5 | 46.4 | **0.44** |
+| energy per cycle, 50 % activity (fJ) | 33.0 | 67.1 | **0.49** |
+| area (um²) | not drawn | 20.0 | n/a |
+| mean leakage (pW) | 722 | 58.9 | **12.25** |
+| devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8 | |
+
+### Method
+
+Clock-to-Q runs from 50 % of the rising clock to 50 % of Q, with D settled 1.2 ns before the edge. A ramp's 20 to 80 % time is the slew, as for the pairs above.
+
+Setup and hold are each found in the deck by bisection on the time of the D edge, with both cells searched in the same runs. Setup is the time from the D edge to the clock edge and hold the time from the clock edge to the D edge, both between 50 % points, so a negative hold lets D change before the clock. A reference run with D at the passing end of the bracket gives the clock-to-Q, and a run passes when Q is past half the supply 1.1 times that clock-to-Q after the clock edge and within 10 % of its new rail near the end of the run, so the push-out allowed is 10 %.
+
+The setup bracket runs from -0.5 ns to 2 ns and the hold bracket from -1 ns to 2 ns, each failing end first. Both ends are run before the search, and the page is not written unless the failing end fails and the passing end passes. After 12 halvings the figure is the passing end, so it lies at most 0.61 ps (setup) or 0.73 ps (hold) above the boundary.
+
+The D capacitance is the charge drawn from the D source over its edge while CLK is low, when the master latch is open, and the CLK capacitance is the charge drawn from the CLK source over its edge, each divided by VDD. The table gives the larger of the rising and the falling edge.
+
+The energy per cycle is the supply charge times VDD over 20 clock cycles of 4 ns, divided by 20. It follows one cycle that stores the first bit. D changes 0.5 ns after the clock falls in 2 or 10 of the cycles, Q follows at the next rising edge, and D ends where it began. The figure includes the charging of the Q load and the leakage, and leaves out the energy that the clock and D sources put into the pins.
+
+Leakage is taken from an operating point in each of the eight states of D, CLK and the stored level, and the table gives the mean. A nodeset on the inner nodes of both latches steers each operating point into its state, and Q is checked against the stored level. The area is read from each cell's LEF.
+
 ## Reading the figures
 
 The area is read from each cell's LEF. Our cells are 4.08 um high on the tilqa12t site and the kit's are 2.72 um high, so a cell of the same width is larger here. The devices row lists the transistor models in each extracted netlist. Our release-1 cells are drawn with the standard-threshold nfet_01v8 and pfet_01v8 only, while the kit's pfets are high-threshold devices (those ending in _hvt), which leak far less and drive less current at the same size. A high-threshold pfet needs the hvtp layer over its gate, which the template does not draw yet.
@@ -99,4 +149,8 @@ You regenerate this page from the project's root with `make compare`, which buil
 
     tclsh benches/compare.tcl
 
-The script runs `signoff extract` on the kit cells of its pair table, takes our cells' netlists from the build, and runs one ngspice process for each pair. This page was written by that command with ngspice-45.
+The script runs `signoff extract` on the kit cells of its pair table and on sky130_fd_sc_hd__dfxtp_1, takes our cells' netlists from the build, and runs one ngspice process for each pair and one for the flip-flops. This page was written by that command on 2026-12-21 with ngspice-45, from commit 2b377c2.
+
+## sky130_fd_sc_hd__dfxtp_1 by the project's characteriser
+
+This section was not written for this run, because the characterisation of sky130_fd_sc_hd__dfxtp_1 by the project's characteriser against the kit's Liberty was not there when the page was written.
