@@ -148,3 +148,25 @@ in both). The unit tests, now 768 cases with
 the block and datasheet tests, took 130 s and 2.15 CPU-minutes (`tclsh tests/all.tcl`, 8 cores),
 0.36 more than before. The rest is within the spread of about a third from run to run that the
 characterisation shows. On 2 cores CI takes 9 minutes of its 60.
+
+## The tgff_1 flop benches and the flip-flop comparison
+
+The flop benches of tgff_1 and the flip-flop section of the kit comparison were measured on the
+schematic netlist of tgff_1, before its layout was drawn, on this machine (8 cores). The sign-off
+deck was run through `signoff sim` with a copy of the configuration that lists tgff_1 in the
+library, because the library does not hold it yet. `signoff` calls the command bench once for
+each configured corner, so a whole sign-off run spends twice its time.
+
+| part | command | CPU-min | wall, 8 cores |
+|---|---|---|---|
+| `tgff_flop` at tt and ss, 3 temperatures and 2 supplies | `signoff sim CONFIG tgff_flop --schematic` | 1.12 | 12.4 s |
+| `tgff_corners`, 5 processes, 3 temperatures and 2 supplies, one call | `tclsh benches/tgff_corners.tcl` | 2.61 | 157 s |
+| kit comparison, four pairs and the flip-flops | `make compare` | 1.10 and 1.29 in two runs | 58.4 and 68.9 s |
+| flop bench tests | `tclsh tests/flop.test` | 0.64 | 35 s |
+| kit comparison tests, with the flip-flop deck and a plain deck | `tclsh tests/compare.test` | 1.15 | 69 s |
+
+The command runs its five processes one after another with a 10 ps time step, so its wall time
+is its CPU time. A 20 ps step took 19.8 s instead of 33.5 s at tt and moved the Q excursion by up
+to 0.0004 of the supply, and the bench keeps 10 ps so that the short coupling spikes on Q are
+resolved. The flip-flop deck of the comparison takes about 45 s of one core, most of it in the
+56 transient runs of the four setup and hold searches, and it runs beside the four pair decks.
