@@ -309,13 +309,38 @@ test compare-kitchar-missing {a missing characterisation section gives nothing, 
 # Second simulation: the flip-flop deck against a plain deck and the kit's Liberty
 set flop_result ""
 
-# Run the flip-flop deck once on the built netlists
+# Gather both flip-flop netlists in the scratch folder: tgff_1 as built, or its schematic netlist
+# while it is not drawn, and the kit cell from signoff extract
+proc flop_netlists {} {
+    global scratch env
+    set folder [file join $scratch flopbuild]
+    if {[file exists [file join $folder extracted]]} {
+        return $folder
+    }
+    file mkdir [file join $folder extracted]
+    set ours build/extracted/tgff_1.spice
+    if {![file exists $ours]} {
+        set env(TILQA_BUILD) $folder
+        exec bash cells/netlist.sh tgff_1 >@stdout 2>@1
+        unset env(TILQA_BUILD)
+        set ours [file join $folder schem tgff_1.spice]
+    }
+    file copy $ours [file join $folder extracted tgff_1.spice]
+    set kit build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+    if {![file exists $kit]} {
+        exec signoff extract signoff/tilqa.toml sky130_fd_sc_hd__dfxtp_1 >@stdout 2>@1
+    }
+    file copy $kit [file join $folder extracted sky130_fd_sc_hd__dfxtp_1.spice]
+    return $folder
+}
+
+# Run the flip-flop deck once
 proc flop_run {} {
     global flop_result scratch kit_liberty kit_lef corner env
     if {$flop_result ne ""} {
         return $flop_result
     }
-    set pair [compare::flop_entry build $kit_liberty $kit_lef]
+    set pair [compare::flop_entry [flop_netlists] $kit_liberty $kit_lef]
     set models [kit::model_lines [file join $env(PDK_ROOT) $compare::models] tt]
     set folder [file join $scratch flopdeck]
     file mkdir $folder
@@ -349,7 +374,8 @@ test compare-flop-against-plain-deck {both cells' clock-to-Q match a plain deck 
     set deck [file join $folder plain.sp]
     set channel [open $deck w]
     puts $channel "* plain flip-flop deck\n[join $models \n]"
-    puts $channel ".include [file normalize build/extracted/tgff_1.spice]\n.include [file normalize build/extracted/sky130_fd_sc_hd__dfxtp_1.spice]\n.temp 25"
+    set netlists [file join [file normalize [flop_netlists]] extracted]
+    puts $channel ".include [file join $netlists tgff_1.spice]\n.include [file join $netlists sky130_fd_sc_hd__dfxtp_1.spice]\n.temp 25"
     puts $channel "vp vp 0 1.8\nvc clk 0 pwl(0 0 [join $clock])\nvd d 0 pwl(0 0 [join $data])"
     puts $channel "xo d clk qo vp 0 vp 0 tgff_1\nxk clk d 0 0 vp vp qk sky130_fd_sc_hd__dfxtp_1\nco qo 0 9.00162f\nck qk 0 9.00162f"
     puts $channel ".tran 1p 13n 0 5p"
@@ -403,6 +429,7 @@ test compare-ratio {a ratio beyond 2 either way is bold, a non-positive figure h
 } -result {**2.50** **0.40** 1.90 n/a n/a}
 
 set failed $tcltest::numTests(Failed)
+file delete -force [file join $scratch flopbuild]
 tcltest::cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]

@@ -314,7 +314,16 @@ proc swapped {path} {
     return [netlist swapped.spice [join $out \n]]
 }
 
-set schematic [file normalize build/schem/tgff_1.spice]
+# Netlist tgff_1's schematic into the scratch folder, so that the test needs no build
+set saved_build [expr {[info exists env(TILQA_BUILD)] ? $env(TILQA_BUILD) : ""}]
+set env(TILQA_BUILD) [file join $scratch build]
+exec bash cells/netlist.sh tgff_1 >@stdout 2>@1
+if {$saved_build eq ""} {
+    unset env(TILQA_BUILD)
+} else {
+    set env(TILQA_BUILD) $saved_build
+}
+set schematic [file normalize [file join $scratch build schem tgff_1.spice]]
 
 test flop-swapped {a flop whose D and CLK are swapped gives wrong samples and a full Q excursion} -body {
     bench::check_ports $schematic tgff_1 $flop::ports
@@ -353,6 +362,7 @@ test flop-against-deck {the command's figures match the sign-off deck's measures
 } -result {0 0 1}
 
 set failed $tcltest::numTests(Failed)
+file delete -force [file join $scratch build]
 tcltest::cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]
