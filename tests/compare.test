@@ -217,6 +217,13 @@ test compare-flop-results {the flip-flop figures match the hand sums} -body {
     list [flop_figures [dict get $figures ours]] [flop_figures [dict get $figures kit]]
 } -result {{0.2 0.25 0.051 0.101 0.007 -0.083 0.003 0.0015 18 36 0.36} {0.4 0.35 0.096 0.221 -0.064 -0.145 0.002 0.00216667 45 63 0.054}}
 
+test compare-flop-larger-edge {the larger pin charge is kept whichever edge draws it} -body {
+    set swapped [string map {"-5.4e-15 5.0e-15 -2.7e-15 2.5e-15" "-5.0e-15 5.4e-15 -2.5e-15 2.7e-15"} [case flop.txt]]
+    set first [dict get [compare::flop_results $flop_pair $corner [case flop.txt]] ours]
+    set second [dict get [compare::flop_results $flop_pair $corner $swapped] ours]
+    rounded [list [dict get $first d_capacitance] [dict get $second d_capacitance] [dict get $first clk_capacitance] [dict get $second clk_capacitance]]
+} -result {0.003 0.003 0.0015 0.0015}
+
 test compare-flop-garbled {a flip-flop result that ngspice could not measure fails} -body {
     compare::flop_results $flop_pair $corner [case flop_garbled.txt]
 } -returnCodes error -result {ngspice line 'compare: kit flopenergy 1 $&energy_kit' has '$&energy_kit', which is no number}
