@@ -11,7 +11,7 @@ proc arcs::load {path cell} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set description [dict create cell $cell inputs {} outputs {} functions {} state {} drive 1]
+    set description [dict create cell $cell inputs {} outputs {} functions {} state {} flop {} storage {} drive 1]
     set number 0
     foreach line $lines {
         incr number
@@ -50,6 +50,23 @@ proc arcs::load {path cell} {
                 check_name $cell $path $number $node
                 dict set description state [dict create node $node inputs $inputs rows [read_table $cell $path $number $inputs $table] table $table]
             }
+            flop {
+                dict set description flop [read_flop $cell $path $number $words]
+            }
+            storage {
+                if {[llength $words] < 2} {
+                    error "$cell: $path line $number: storage takes a latch name and its nodes"
+                }
+                set nodes [lassign $words latch]
+                check_name $cell $path $number $latch
+                if {[dict exists $description storage $latch]} {
+                    error "$cell: $path line $number: latch '$latch' is named twice"
+                }
+                foreach node $nodes {
+                    check_name $cell $path $number [string trimleft $node !]
+                }
+                dict set description storage $latch $nodes
+            }
             drive {
                 if {[llength $words] != 1 || ![string is double -strict [lindex $words 0]] || [lindex $words 0] <= 0} {
                     error "$cell: $path line $number: drive takes one positive number"
@@ -63,6 +80,30 @@ proc arcs::load {path cell} {
     }
     if {[llength [dict get $description outputs]] == 0} {
         error "$cell: $path names no output"
+    }
+    set flop [dict get $description flop]
+    if {$flop ne ""} {
+        if {[dict get $description state] ne ""} {
+            error "$cell: $path has both a state table and a flop"
+        }
+        foreach key {clock data} {
+            if {[dict get $flop $key] ni [dict get $description inputs]} {
+                error "$cell: the flop's $key pin '[dict get $flop $key]' is no input"
+            }
+        }
+        if {[dict get $flop clock] eq [dict get $flop data]} {
+            error "$cell: the flop's clock and data are the same pin"
+        }
+        foreach latch {master slave} {
+            if {![dict exists $description storage $latch]} {
+                error "$cell: $path names no $latch storage nodes for the flop"
+            }
+        }
+        foreach latch [dict keys [dict get $description storage]] {
+            if {$latch ni {master slave}} {
+                error "$cell: a flop's latches are master and slave, not '$latch'"
+            }
+        }
     }
 
     # Try every function once, so that a garbled one stops here
@@ -79,10 +120,41 @@ proc arcs::load {path cell} {
         }
         dict set values [dict get $state node] 0
     }
+    if {$flop ne ""} {
+        evaluate $cell [dict get $flop next] $values
+        dict set values [dict get $flop node] 0
+        dict set values [dict get $flop inverse] 1
+    }
     foreach pin [dict get $description outputs] {
         evaluate $cell [dict get $description functions $pin] $values
     }
     return $description
+}
+
+# Read a flop line: the state node and its inverse, then clock, edge, data and next state
+proc arcs::read_flop {cell path number words} {
+    if {[llength $words] != 10} {
+        error "$cell: $path line $number: a flop takes its node, its inverse and the pairs clock, edge, data and next"
+    }
+    set pairs [lassign $words node inverse]
+    check_name $cell $path $number $node
+    check_name $cell $path $number $inverse
+    if {$node eq $inverse} {
+        error "$cell: $path line $number: the flop's node and its inverse are both '$node'"
+    }
+    set flop [dict create node $node inverse $inverse]
+    foreach {key value} $pairs {
+        if {$key ni {clock edge data next} || [dict exists $flop $key]} {
+            error "$cell: $path line $number: '$key' is no flop key or is given twice"
+        }
+        dict set flop $key $value
+    }
+    check_name $cell $path $number [dict get $flop clock]
+    check_name $cell $path $number [dict get $flop data]
+    if {[dict get $flop edge] ni {rise fall}} {
+        error "$cell: $path line $number: the clock edge is rise or fall, not '[dict get $flop edge]'"
+    }
+    return $flop
 }
 
 # Refuse a pin name that Liberty and SPICE cannot both carry
@@ -177,6 +249,11 @@ proc arcs::output_level {description output vector present} {
     set state [dict get $description state]
     if {$state ne ""} {
         dict set values [dict get $state node] $present
+    }
+    set flop [dict get $description flop]
+    if {$flop ne ""} {
+        dict set values [dict get $flop node] $present
+        dict set values [dict get $flop inverse] [expr {1 - $present}]
     }
     return [evaluate [dict get $description cell] [dict get $description functions $output] $values]
 }
