@@ -4,6 +4,7 @@ set char_folder [file dirname [file normalize [info script]]]
 source [file join $char_folder kit.tcl]
 source [file join $char_folder arcs.tcl]
 source [file join $char_folder deck.tcl]
+source [file join $char_folder seq.tcl]
 source [file join $char_folder liberty.tcl]
 source [file join $char_folder verilog.tcl]
 
@@ -314,13 +315,21 @@ proc char::main {arguments} {
         dict set descriptions $cell [dict create description $description netlist $netlist ports $ports]
     }
 
-    # Write every deck: one for each cell, corner and input, and one for leakage
+    # Write every deck: one for each cell, corner and input or flop figure, and one for leakage
     set decks {}
+    set long {}
     set plan [dict create]
     foreach corner $corners {
         set models [kit::model_lines $library [dict get $corner process]]
         dict for {cell entry} $descriptions {
             set description [dict get $entry description]
+            if {[dict get $description flop] ne ""} {
+                foreach {path kind} [flop_decks $build $corner $models $entry] {
+                    lappend long $path
+                    dict set plan $path [dict merge $kind [dict create corner $corner cell $cell]]
+                }
+                continue
+            }
             foreach pin [dict get $description inputs] {
                 set events [arcs::events $description $pin]
                 if {[llength $events] == 0} {
@@ -332,6 +341,9 @@ proc char::main {arguments} {
                 lappend decks $path
                 dict set plan $path [dict create kind delay corner $corner cell $cell pin $pin events $events steps $steps]
             }
+        }
+        dict for {cell entry} $descriptions {
+            set description [dict get $entry description]
             set states [deck::leakage_states $description]
             set text [deck::leakage $description $corner $models [dict get $entry netlist] [dict get $entry ports] $states]
             set path [write_deck $build $corner $cell leakage $text]
@@ -339,6 +351,9 @@ proc char::main {arguments} {
             dict set plan $path [dict create kind leakage corner $corner cell $cell states $states]
         }
     }
+
+    # Start the flops' decks first, because they run longest
+    set decks [concat $long $decks]
     puts "char: [llength $decks] decks for [dict size $descriptions] cells at [llength $corners] corners, $jobs at a time"
     set outcome [run_decks $decks $jobs]
 
@@ -346,15 +361,27 @@ proc char::main {arguments} {
     set results [dict create]
     foreach path $decks {
         set output [dict get $outcome $path]
-        kit::check_log $output $path $deck::last_line
         set entry [dict get $plan $path]
         set corner [dict get $entry corner]
         set cell [dict get $entry cell]
         set description [dict get $descriptions $cell description]
         set key [list [dict get $corner name] $cell]
-        if {[dict get $entry kind] eq "delay"} {
+        set kind [dict get $entry kind]
+        if {$kind in {clock constraint pulse}} {
+            seq::check_capture $cell $output
+        }
+        kit::check_log $output $path $deck::last_line
+        if {$kind eq "delay"} {
             set rows [deck::results $output point 10]
             dict set results $key pins [dict get $entry pin] [pin_tables $description $corner [dict get $entry events] [dict get $entry steps] $rows]
+        } elseif {$kind eq "clock"} {
+            dict set results $key flop clock [seq::clock_tables $description $corner $deck::slews \
+                [deck::cell_loads $description] [deck::results $output edge 10] [deck::results $output step 7]]
+        } elseif {$kind eq "constraint"} {
+            dict set results $key flop constraint [dict get $entry index] \
+                [seq::constraint_row $cell $output [llength [seq::constraint_slews]]]
+        } elseif {$kind eq "pulse"} {
+            dict set results $key flop pulse [seq::pulse_row $cell $output [llength [seq::constraint_slews]]]
         } else {
             set count [expr {2 + [llength [dict get $description outputs]]}]
             set rows [deck::results $output leak $count]
@@ -374,7 +401,7 @@ proc char::main {arguments} {
         set name [kit::library_name $prefix $corner]
         set path [file join $build liberty $name.lib]
         set channel [open $path w]
-        puts -nonewline $channel [liberty::library $name $corner $cells $deck::slews]
+        puts -nonewline $channel [liberty::library $name $corner $cells $deck::slews [seq::constraint_slews]]
         close $channel
         puts "char: wrote $path"
     }
@@ -391,16 +418,45 @@ proc char::main {arguments} {
         foreach path [lsort [glob -directory $cells_folder */*.v]] {
             set cell [file rootname [file tail $path]]
             set timing {}
+            set flop {}
             if {[dict exists $results [list $typical $cell] pins]} {
                 set timing [dict get $results [list $typical $cell] pins]
             }
+            if {[dict exists $results [list $typical $cell] flop]} {
+                set flop [dict merge [dict get $results [list $typical $cell] flop] \
+                    [dict create description [dict get $descriptions $cell description]]]
+            }
             set out [file join $build verilog $cell.v]
             set channel [open $out w]
-            puts -nonewline $channel [verilog::model $path $cell $timing]
+            puts -nonewline $channel [verilog::model $path $cell $timing $flop]
             close $channel
         }
         puts "char: wrote the Verilog models in [file join $build verilog]"
     }
+}
+
+# Write a flop's decks at one corner: clock to output, setup and hold for each clock slew, pulse width
+proc char::flop_decks {build corner models entry} {
+    set description [dict get $entry description]
+    set cell [dict get $description cell]
+    set netlist [dict get $entry netlist]
+    set ports [dict get $entry ports]
+    set loads [deck::cell_loads $description]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
+    set slews [seq::constraint_slews]
+    set result {}
+
+    set text [seq::clock_deck $description $corner $models $netlist $ports $deck::slews $loads]
+    lappend result [write_deck $build $corner $cell clock $text] [dict create kind clock]
+    set index 0
+    foreach slew $slews {
+        set text [seq::constraint_deck $description $corner $models $netlist $ports $slew $slews $load]
+        lappend result [write_deck $build $corner $cell constraint_$index $text] [dict create kind constraint index $index]
+        incr index
+    }
+    set text [seq::pulse_deck $description $corner $models $netlist $ports $slews $load]
+    lappend result [write_deck $build $corner $cell pulse $text] [dict create kind pulse]
+    return $result
 }
 
 # Write one deck into its own run folder

@@ -179,6 +179,10 @@ proc deck::leakage_states {description} {
     set result {}
     set stateful [expr {[dict get $description state] ne ""}]
     foreach vector [arcs::assignments [dict get $description inputs]] {
+        if {[dict get $description flop] ne ""} {
+            lappend result [list $vector 0] [list $vector 1]
+            continue
+        }
         if {!$stateful} {
             lappend result [list $vector ""]
             continue
@@ -205,6 +209,10 @@ proc deck::leakage {description corner models netlist ports states} {
     foreach output [dict get $description outputs] {
         lappend params "ns_[string tolower $output]=0"
     }
+    set stored [storage_nodes $description]
+    for {set slot 0} {$slot < [llength $stored]} {incr slot} {
+        lappend params "nk_$slot=0"
+    }
     set lines [head "$cell leakage at [dict get $corner name]" $models $netlist $corner $description $ports [join $params]]
     foreach input [dict get $description inputs] {
         lappend lines "v_[string tolower $input] [net $input] 0 {lv_[string tolower $input]}"
@@ -215,6 +223,11 @@ proc deck::leakage {description corner models netlist ports states} {
     foreach output [dict get $description outputs] {
         lappend lines ".nodeset v([net $output])={ns_[string tolower $output]}"
         lappend probes "\$&v([net $output])"
+    }
+    set slot 0
+    foreach entry $stored {
+        lappend lines ".nodeset v(xdut.[lindex $entry 1])={nk_$slot}"
+        incr slot
     }
     lappend lines ".control" "set num_threads=1"
     set index 0
@@ -227,12 +240,50 @@ proc deck::leakage {description corner models netlist ports states} {
             set level [arcs::output_level $description $output $vector $present]
             lappend lines "alterparam ns_[string tolower $output]=[expr {$level * $vdd}]"
         }
+        set slot 0
+        foreach entry $stored {
+            lassign $entry latch node inverted
+            set level [stored_level $description $latch $vector $present]
+            lappend lines "alterparam nk_$slot=[expr {($inverted ? 1 - $level : $level) * $vdd}]"
+            incr slot
+        }
         lappend lines "reset" "op" "let leak = i(vsupply)"
         lappend lines "echo \"char: leak $index \$&leak [join $probes]\""
         incr index
     }
     lappend lines "echo \"$last_line\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# List a flop's storage nodes: latch, node and whether it holds the inverse
+proc deck::storage_nodes {description} {
+    if {[dict get $description flop] eq ""} {
+        return {}
+    }
+    set result {}
+    dict for {latch nodes} [dict get $description storage] {
+        foreach node $nodes {
+            lappend result [list $latch [string trimleft $node !] [string match !* $node]]
+        }
+    }
+    return $result
+}
+
+# Give the level a flop's latch holds in a leakage state: the slave holds the state, and the master
+# holds it while the clock is past its active edge and follows the next state otherwise
+proc deck::stored_level {description latch vector present} {
+    set flop [dict get $description flop]
+    if {$latch eq "slave"} {
+        return $present
+    }
+    if {$latch ne "master"} {
+        error "[dict get $description cell]: latch '$latch' is neither master nor slave"
+    }
+    set active [expr {[dict get $flop edge] eq "rise" ? 1 : 0}]
+    if {[dict get $vector [dict get $flop clock]] == $active} {
+        return $present
+    }
+    return [arcs::evaluate [dict get $description cell] [dict get $flop next] $vector]
 }
 
 # Read the result lines of a deck: the prefix and tag, then a fixed count of numbers

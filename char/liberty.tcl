@@ -3,6 +3,9 @@
 namespace eval liberty {
     variable delay_template del_5_5
     variable power_template power_5_5
+    variable input_power_template power_5
+    variable constraint_template vio_3_3
+    variable pulse_template constraint_3
 }
 
 # Format a Liberty number as the kit does
@@ -27,6 +30,12 @@ proc liberty::table {indent name template slews loads rows} {
     return $lines
 }
 
+# Write a table over one index
+proc liberty::table1 {indent name template index values} {
+    set pad [string repeat " " $indent]
+    return [list "$pad$name (\"$template\") \{" "$pad    index_1([list_text $index]);" "$pad    values([list_text $values]);" "$pad\}"]
+}
+
 # Write the supply pins of a cell
 proc liberty::pg_pins {} {
     set lines {}
@@ -43,7 +52,7 @@ proc liberty::pg_pins {} {
 }
 
 # Write one cell
-proc liberty::cell {entry slews} {
+proc liberty::cell {entry slews {constraint_slews ""}} {
     variable delay_template
     variable power_template
 
@@ -66,6 +75,11 @@ proc liberty::cell {entry slews} {
     lappend lines "        area : [number [dict get $entry area]];"
     lappend lines "        cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";"
     lappend lines "        cell_leakage_power : [number [expr {$total / [llength $states]}]];"
+    if {[dict get $description flop] ne ""} {
+        lappend lines {*}[flop $entry $slews $constraint_slews]
+        lappend lines "    \}"
+        return $lines
+    }
     lappend lines {*}[pg_pins]
 
     # Inputs
@@ -151,10 +165,106 @@ proc liberty::cell {entry slews} {
     return $lines
 }
 
-# Write a whole library for one corner
-proc liberty::library {name corner cells slews} {
+# Write a flop's groups after its leakage: the flop, supplies, clock, data and output pins
+proc liberty::flop {entry slews constraint_slews} {
     variable delay_template
     variable power_template
+    variable input_power_template
+    variable constraint_template
+    variable pulse_template
+
+    set description [dict get $entry description]
+    set flop [dict get $description flop]
+    set figures [dict get $entry flop]
+    set loads [deck::cell_loads $description]
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set edge [expr {[dict get $flop edge] eq "rise" ? "rising" : "falling"}]
+    set clocked [expr {[dict get $flop edge] eq "rise" ? $clock : "!$clock"}]
+    set capacitance [dict get $figures clock capacitance]
+    set power [dict get $figures clock power]
+
+    set lines [list "        ff (\"[dict get $flop node]\",\"[dict get $flop inverse]\") \{"]
+    lappend lines "            clocked_on : \"$clocked\";" "            next_state : \"[dict get $flop next]\";" "        \}"
+    lappend lines {*}[pg_pins]
+
+    # Input pins with their energies, then the clock's pulse widths and the data's setup and hold
+    foreach pin [lsort [list $clock $data]] {
+        set rise [dict get $capacitance $pin rise]
+        set fall [dict get $capacitance $pin fall]
+        lappend lines "        pin (\"$pin\") \{"
+        lappend lines "            capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+        lappend lines "            clock : \"[expr {$pin eq $clock ? "true" : "false"}]\";"
+        lappend lines "            direction : \"input\";"
+        lappend lines "            fall_capacitance : [number $fall];"
+        lappend lines "            internal_power () \{"
+        foreach power_edge {fall rise} {
+            lappend lines {*}[table1 16 ${power_edge}_power $input_power_template $slews [dict get $power $pin $power_edge]]
+        }
+        lappend lines "            \}"
+        lappend lines "            max_transition : [number [lindex $slews end]];"
+        lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+        lappend lines "            rise_capacitance : [number $rise];"
+        if {$pin eq $clock} {
+            set widths [dict get $figures pulse]
+            set high [expr {$edge eq "rising" ? "high" : "low"}]
+            set low [expr {$edge eq "rising" ? "low" : "high"}]
+            lappend lines "            timing () \{"
+            lappend lines {*}[table1 16 fall_constraint $pulse_template $constraint_slews [dict get $widths $low]]
+            lappend lines "                related_pin : \"$clock\";"
+            lappend lines {*}[table1 16 rise_constraint $pulse_template $constraint_slews [dict get $widths $high]]
+            lappend lines "                timing_type : \"min_pulse_width\";" "            \}"
+        } else {
+            foreach kind {setup hold} {
+                lappend lines "            timing () \{"
+                foreach data_edge {fall rise} {
+                    set rows {}
+                    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+                        lappend rows [dict get $figures constraint $i ${kind}_$data_edge]
+                    }
+                    lappend lines {*}[table 16 ${data_edge}_constraint $constraint_template $constraint_slews $constraint_slews $rows]
+                    if {$data_edge eq "fall"} {
+                        lappend lines "                related_pin : \"$clock\";"
+                    }
+                }
+                lappend lines "                timing_type : \"${kind}_$edge\";" "            \}"
+            }
+        }
+        lappend lines "        \}"
+    }
+
+    # The output, with its energy and delay from the clock edge
+    set tables [dict get $figures clock tables]
+    foreach output [dict get $description outputs] {
+        lappend lines "        pin (\"$output\") \{" "            direction : \"output\";"
+        lappend lines "            function : \"[dict get $description functions $output]\";"
+        lappend lines "            internal_power () \{"
+        lappend lines {*}[table 16 fall_power $power_template $slews $loads [dict get $tables fall energy]]
+        lappend lines "                related_pin : \"$clock\";"
+        lappend lines {*}[table 16 rise_power $power_template $slews $loads [dict get $tables rise energy]]
+        lappend lines "            \}"
+        lappend lines "            max_capacitance : [number [lindex $loads end]];"
+        lappend lines "            max_transition : [number [lindex $slews end]];"
+        lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+        lappend lines "            timing () \{"
+        lappend lines {*}[table 16 cell_fall $delay_template $slews $loads [dict get $tables fall delay]]
+        lappend lines {*}[table 16 cell_rise $delay_template $slews $loads [dict get $tables rise delay]]
+        lappend lines {*}[table 16 fall_transition $delay_template $slews $loads [dict get $tables fall slew]]
+        lappend lines "                related_pin : \"$clock\";"
+        lappend lines {*}[table 16 rise_transition $delay_template $slews $loads [dict get $tables rise slew]]
+        lappend lines "                timing_sense : \"non_unate\";" "                timing_type : \"${edge}_edge\";" "            \}"
+        lappend lines "        \}"
+    }
+    return $lines
+}
+
+# Write a whole library for one corner
+proc liberty::library {name corner cells slews {constraint_slews ""}} {
+    variable delay_template
+    variable power_template
+    variable input_power_template
+    variable constraint_template
+    variable pulse_template
 
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -181,6 +291,21 @@ proc liberty::library {name corner cells slews} {
     lappend lines "    lu_table_template (\"$delay_template\") \{"
     lappend lines "        variable_1 : \"input_net_transition\";" "        variable_2 : \"total_output_net_capacitance\";"
     lappend lines "        index_1($indices);" "        index_2($indices);" "    \}"
+    set flops 0
+    foreach entry $cells {
+        if {[dict get $entry description flop] ne ""} {
+            incr flops
+        }
+    }
+    if {$flops > 0} {
+        lappend lines "    power_lut_template (\"$input_power_template\") \{"
+        lappend lines "        variable_1 : \"input_transition_time\";" "        index_1($indices);" "    \}"
+        lappend lines "    lu_table_template (\"$constraint_template\") \{"
+        lappend lines "        variable_1 : \"related_pin_transition\";" "        variable_2 : \"constrained_pin_transition\";"
+        lappend lines "        index_1(\"1, 2, 3\");" "        index_2(\"1, 2, 3\");" "    \}"
+        lappend lines "    lu_table_template (\"$pulse_template\") \{"
+        lappend lines "        variable_1 : \"related_pin_transition\";" "        index_1(\"1, 2, 3\");" "    \}"
+    }
 
     # Supplies and trip points
     foreach {pin level} [list VGND 0 VNB 0 VPB $vdd VPWR $vdd] {
@@ -198,7 +323,7 @@ proc liberty::library {name corner cells slews} {
     lappend lines "    slew_upper_threshold_pct_rise : [number $deck::slew_upper];"
 
     foreach entry $cells {
-        lappend lines {*}[cell $entry $slews]
+        lappend lines {*}[cell $entry $slews $constraint_slews]
     }
     lappend lines "\}"
     return [join $lines \n]\n

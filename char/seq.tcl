@@ -1,0 +1,719 @@
+# Flip-flop characterisation
+
+namespace eval seq {
+    # Push-out of clock-to-Q that marks a setup, hold or pulse width
+    variable push_out 0.1
+
+    # Bisection: resolution in s, and the widenings allowed when a seeded bracket misses
+    variable resolution 1e-12
+    variable widenings 4
+
+    # Half width of a seeded bracket: a floor in s, plus a share of the change in ramp
+    variable seed_floor 30e-12
+    variable seed_share 0.2
+
+    # Clearance in s between a searched edge's range and the next clock edge
+    variable clearance 0.3e-9
+    variable reach 0.5e-9
+
+    # The narrowest pulse holds the rail this long, so that its edges never meet
+    variable rail_time 1e-12
+
+    variable bisections 0
+}
+
+# Give the slews of the setup, hold and pulse tables: the smallest, middle and largest of the delay tables
+proc seq::constraint_slews {{slews ""}} {
+    if {$slews eq ""} {
+        set slews $deck::slews
+    }
+    return [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]
+}
+
+# Give a flop's description, refusing what the characteriser does not handle
+proc seq::flop {description} {
+    set cell [dict get $description cell]
+    set flop [dict get $description flop]
+    if {$flop eq ""} {
+        error "$cell: the arc description has no flop"
+    }
+    if {[dict get $flop next] ne [dict get $flop data]} {
+        error "$cell: the characteriser takes a next state equal to the data pin, not '[dict get $flop next]'"
+    }
+    if {[llength [dict get $description inputs]] != 2 || [llength [dict get $description outputs]] != 1} {
+        error "$cell: the characteriser takes a flop with a clock, a data pin and one output"
+    }
+    return $flop
+}
+
+# Give the clock levels of a flop: idle, then after the active edge
+proc seq::clock_levels {flop} {
+    return [expr {[dict get $flop edge] eq "rise" ? {0 1} : {1 0}}]
+}
+
+# Give the output's level for a stored value
+proc seq::output_level {description stored} {
+    set output [lindex [dict get $description outputs] 0]
+    return [arcs::output_level $description $output [dict create] $stored]
+}
+
+# Pick the largest value of a list, refusing an empty one
+proc seq::largest {values} {
+    if {[llength $values] == 0} {
+        error "no value to pick from"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Steps of the clock deck: capture 0, then 1, then 0, with quiet edges between
+proc seq::clock_steps {description} {
+    set flop [flop $description]
+    lassign [clock_levels $flop] idle active
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set plan {
+        {idle 0 ""} {active 0 ""} {idle 0 ""}
+        {idle 1 data_rise} {active 1 q_rise} {idle 1 clock_idle} {active 1 clock_active} {idle 1 clock_idle}
+        {idle 0 data_fall} {active 0 q_fall} {idle 0 clock_idle} {active 0 clock_active} {idle 0 clock_idle}
+    }
+    set steps {}
+    set stored ""
+    foreach entry $plan {
+        lassign $entry phase level role
+        if {$phase eq "active"} {
+            set stored $level
+        }
+        set vector [dict create $clock [set $phase] $data $level]
+        set moved [expr {[llength $steps] == 0 ? "" : ([dict get [lindex $steps end] vector $clock] != [dict get $vector $clock] ? $clock : $data)}]
+        lappend steps [dict create vector $vector role $role stored $stored pin $moved]
+    }
+    return $steps
+}
+
+# Give the start of each step of the clock deck at one point, then its end; only the steps that move the
+# output wait for the load to settle
+proc seq::clock_times {steps slew_ns load_pf drive} {
+    lassign [deck::timing $slew_ns $load_pf $drive] ramp long largest
+    lassign [deck::timing $slew_ns 0 $drive] - short
+    set starts {}
+    set time 0.0
+    foreach entry $steps {
+        lappend starts $time
+        set time [expr {$time + ([dict get $entry role] in {q_rise q_fall} ? $long : $short)}]
+    }
+    return [list $starts $time $ramp $largest]
+}
+
+# Write a piecewise-linear wave of one input through steps that start at the given times
+proc seq::step_wave {steps starts pin ramp vdd} {
+    set level [dict get [lindex $steps 0] vector $pin]
+    set points [list 0 [expr {$level * $vdd}]]
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        set next [dict get [lindex $steps $k] vector $pin]
+        if {$next == $level} {
+            continue
+        }
+        lappend points [format %.9g [lindex $starts $k]] [expr {$level * $vdd}]
+        lappend points [format %.9g [expr {[lindex $starts $k] + $ramp}]] [expr {$next * $vdd}]
+        set level $next
+    }
+    return [join $points " "]
+}
+
+# Write the clock deck: every clock slew and load runs the whole sequence of steps
+proc seq::clock_deck {description corner models netlist ports slews loads} {
+    set cell [dict get $description cell]
+    set output [lindex [dict get $description outputs] 0]
+    set vdd [dict get $corner vdd]
+    set steps [clock_steps $description]
+    set drive [dict get $description drive]
+    set lines [deck::head "$cell clock to output at [dict get $corner name]" $models $netlist $corner $description $ports ""]
+    foreach input [dict get $description inputs] {
+        lappend lines "v_[string tolower $input] [deck::net $input] 0 pwl(0 0 1 0)"
+    }
+    set node "v([deck::net $output])"
+    set load_name c_[string tolower $output]
+    lappend lines "$load_name [deck::net $output] 0 1e-15"
+    lappend lines ".control" "set num_threads=1"
+
+    set count [llength $steps]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lassign [clock_times $steps [lindex $slews $i] [lindex $loads $j] $drive] starts stop ramp largest
+            foreach input [dict get $description inputs] {
+                lappend lines "alter @v_[string tolower $input]\[pwl\] = \[ [step_wave $steps $starts $input $ramp $vdd] \]"
+            }
+            lappend lines [format "alter %s %.6g" $load_name [expr {[lindex $loads $j] * 1e-12}]]
+            lappend lines [format "tran %.6g %.9g 0 %.6g" $largest [expr {$stop + 10 * $largest}] $largest]
+            for {set k 1} {$k < $count} {incr k} {
+                set entry [lindex $steps $k]
+                set role [dict get $entry role]
+                if {$role eq ""} {
+                    continue
+                }
+                set start [format %.9g [lindex $starts $k]]
+                set next [expr {$k + 1 < $count ? [lindex $starts [expr {$k + 1}]] : $stop}]
+                set end [format %.9g $next]
+                set quiet [format %.9g [expr {$next - 0.1 * ($next - $start)}]]
+                set source "v_[string tolower [dict get $entry pin]]"
+                lappend lines "meas tran q$k integ i(vsupply) from=$start to=$end"
+                lappend lines "meas tran c$k integ i($source) from=$start to=$end"
+                lappend lines "meas tran l$k avg i(vsupply) from=$quiet to=$end"
+                lappend lines "meas tran f$k find $node at=$end"
+                if {$role ni {q_rise q_fall}} {
+                    lappend lines "echo \"char: step $i $j $k \$&q$k \$&c$k \$&l$k \$&f$k\""
+                    continue
+                }
+
+                # Measure the output edge only once it has crossed, so that a dead flop is named
+                set direction [expr {$role eq "q_rise" ? "rise" : "fall"}]
+                set half [expr {$vdd * $deck::output_threshold / 100.0}]
+                set test [expr {$direction eq "rise" ? "gt" : "lt"}]
+                lappend lines "if f$k $test $half"
+                lappend lines [format "meas tran d%d when %s=%.6g %s=1 td=%s" $k $node $half $direction $start]
+                lappend lines [format "meas tran a%d when %s=%.6g %s=1 td=%s" $k $node [expr {$vdd * $deck::slew_lower / 100.0}] $direction $start]
+                lappend lines [format "meas tran b%d when %s=%.6g %s=1 td=%s" $k $node [expr {$vdd * $deck::slew_upper / 100.0}] $direction $start]
+                lappend lines "echo \"char: edge $i $j $k \$&d$k \$&a$k \$&b$k \$&q$k \$&c$k \$&l$k \$&f$k\""
+                lappend lines "else" "echo \"char: never $i $j $k \$&f$k\"" "end"
+            }
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines "echo \"$deck::last_line\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Refuse a deck whose flop never followed its data
+proc seq::check_capture {cell output} {
+    foreach line [split $output \n] {
+        if {[regexp {^char: never (\S+) (\S+) (\S+)(?: (\S+))?} $line -> i j k level]} {
+            error "$cell: the output stays at $level V through a clock edge that should move it (point $i $j, step $k), so the flop never captures"
+        }
+    }
+}
+
+# Build the clock-to-output tables, the pins' energies and capacitances from the clock deck's rows
+proc seq::clock_tables {description corner slews loads edge_rows step_rows} {
+    set cell [dict get $description cell]
+    set vdd [dict get $corner vdd]
+    set flop [flop $description]
+    set steps [clock_steps $description]
+    set drive [dict get $description drive]
+    set points [dict create]
+    foreach {tag rows size} [list edge $edge_rows 10 step $step_rows 7] {
+        foreach row $rows {
+            if {[llength $row] != $size} {
+                error "$cell: clock row '$row' has [llength $row] fields, expected $size"
+            }
+            lassign $row i j k
+            if {![string is integer -strict $i] || ![string is integer -strict $j] || ![string is integer -strict $k]
+                    || $i < 0 || $i >= [llength $slews] || $j < 0 || $j >= [llength $loads] || $k < 1 || $k >= [llength $steps]} {
+                error "$cell: clock row '$row' is out of the table"
+            }
+            set role [dict get [lindex $steps $k] role]
+            if {($tag eq "edge") != ($role in {q_rise q_fall})} {
+                error "$cell: clock row '$row' is no $tag row"
+            }
+            dict set points "$i $j $k" $row
+        }
+    }
+    set expected 0
+    foreach entry $steps {
+        if {[dict get $entry role] ne ""} {
+            incr expected
+        }
+    }
+    set expected [expr {$expected * [llength $slews] * [llength $loads]}]
+    if {[dict size $points] != $expected} {
+        error "$cell: [dict size $points] of $expected clock results came back"
+    }
+
+    # Work out each step's figures
+    set figures [dict create]
+    dict for {key row} $points {
+        lassign $key i j k
+        set entry [lindex $steps $k]
+        set role [dict get $entry role]
+        set load [lindex $loads $j]
+        lassign [clock_times $steps [lindex $slews $i] $load $drive] starts stop ramp
+        set next [expr {$k + 1 < [llength $steps] ? [lindex $starts [expr {$k + 1}]] : $stop}]
+        set step [expr {$next - [lindex $starts $k]}]
+        if {$role in {q_rise q_fall}} {
+            lassign $row - - - delay_time low_time high_time charge input_charge leak final
+        } else {
+            lassign $row - - - charge input_charge leak final
+        }
+        set level [seq::output_level $description [dict get $entry stored]]
+        set rail [expr {$level * $vdd}]
+        if {abs($final - $rail) > $deck::settle_band * $vdd} {
+            error [format "%s: step %d (%s) at slew %g ns, load %g pF: the output ends at %.4f V, not settled at %g V" \
+                $cell $k $role [lindex $slews $i] $load $final $rail]
+        }
+        set energy [expr {-$vdd * ($charge - $leak * $step)}]
+        if {$role eq "q_rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        set result [dict create role $role energy [expr {$energy * 1e12}] \
+            capacitance [expr {abs($input_charge) / $vdd * 1e12}]]
+        if {$role in {q_rise q_fall}} {
+            set input_time [expr {[lindex $starts $k] + $ramp * $deck::input_threshold / 100.0}]
+            dict set result delay [expr {($delay_time - $input_time) * 1e9}]
+            dict set result slew [expr {abs($high_time - $low_time) * 1e9}]
+        }
+        dict set figures $key $result
+    }
+
+    # Clock-to-output tables, one for each output edge
+    set tables [dict create]
+    foreach {edge role} {rise q_rise fall q_fall} {
+        set k [lsearch -exact [lmap s $steps {dict get $s role}] $role]
+        foreach figure {delay slew energy} {
+            set rows {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set values {}
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    lappend values [dict get $figures "$i $j $k" $figure]
+                }
+                lappend rows $values
+            }
+            dict set tables $edge $figure $rows
+        }
+    }
+
+    # Pin energies over slew at the middle load, the mean over the steps of each pin edge
+    lassign [clock_levels $flop] idle active
+    set clock_edges [expr {$active ? {clock_active rise clock_idle fall} : {clock_active fall clock_idle rise}}]
+    set middle_load [expr {[llength $loads] / 2}]
+    set middle_slew [expr {[llength $slews] / 2}]
+    set power [dict create]
+    foreach {pin pairs} [list [dict get $flop clock] $clock_edges [dict get $flop data] {data_rise rise data_fall fall}] {
+        foreach {role edge} $pairs {
+            set values {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set sum 0.0
+                set count 0
+                dict for {key entry} $figures {
+                    lassign $key ki kj
+                    if {$ki == $i && $kj == $middle_load && [dict get $entry role] eq $role} {
+                        set sum [expr {$sum + [dict get $entry energy]}]
+                        incr count
+                    }
+                }
+                lappend values [expr {$sum / $count}]
+            }
+            dict set power $pin $edge $values
+        }
+    }
+
+    # Pin capacitance at the table's middle, the larger over the steps of each pin edge
+    set capacitance [dict create]
+    foreach pin [list [dict get $flop clock] [dict get $flop data]] {
+        foreach edge {rise fall} {
+            set values {}
+            dict for {key entry} $figures {
+                lassign $key ki kj k
+                set previous [dict get [lindex $steps [expr {$k - 1}]] vector]
+                set now [dict get [lindex $steps $k] vector]
+                if {$ki != $middle_slew || $kj != $middle_load || [dict get $previous $pin] == [dict get $now $pin]} {
+                    continue
+                }
+                if {([dict get $now $pin] == 1) == ($edge eq "rise")} {
+                    lappend values [dict get $entry capacitance]
+                }
+            }
+            dict set capacitance $pin $edge [largest $values]
+        }
+    }
+    return [dict create tables $tables power $power capacitance $capacitance]
+}
+
+# Write one search as control lines: check both ends, widen a missed bracket, then bisect
+# The trial script runs with the set variable x holding the value to try, and leaves the vector ok.
+proc seq::search {key low high steps trial {floor ""}} {
+    variable widenings
+    variable bisections
+    incr bisections
+    set lines [list "* search $key" "let t = $low" {set low = "$&t"} "let t = $high" {set high = "$&t"} "set least = 0"]
+    if {$floor ne ""} {
+        lappend lines "let t = $floor" {set floor = "$&t"} {let width = ($high) - ($low)}
+        lappend lines {let t = ($low) lt ($floor)} "if t" {set low = "$floor"} "end"
+        lappend lines {let t = ($high) le ($low)} "if t" {let t = ($low) + width} {set high = "$&t"} "end"
+    }
+    set try_high [list {set x = "$high"} {*}$trial "if ok" "set pass_high = 1" "else" "set pass_high = 0" "end" "destroy all"]
+    set try_low [list {set x = "$low"} {*}$trial "if ok" "set pass_low = 1" "else" "set pass_low = 0" "end" "destroy all"]
+    lappend lines {*}$try_high {*}$try_low
+
+    # Widen towards the boundary, keeping the end already tried
+    if {$floor ne ""} {
+        lappend lines {let t = ($pass_low eq 1) and ($low eq $floor)} "if t" "set least = 1" "end"
+    }
+    lappend lines "repeat $widenings"
+    lappend lines {let t = (($pass_high eq 0) or ($pass_low eq 1)) and ($least eq 0)} "if t"
+    lappend lines {let width = ($high) - ($low)}
+    lappend lines {if $pass_high eq 0}
+    lappend lines {set low = "$high"} {let t = ($high) + 2 * width} {set high = "$&t"} "set pass_low = 0" {*}$try_high
+    lappend lines "else"
+    lappend lines {set high = "$low"} {let t = ($low) - 2 * width} {set low = "$&t"} "set pass_high = 1"
+    if {$floor ne ""} {
+        lappend lines {let t = ($low) lt ($floor)} "if t" {set low = "$floor"} "end"
+    }
+    lappend lines {*}$try_low
+    if {$floor ne ""} {
+        lappend lines {let t = ($pass_low eq 1) and ($low eq $floor)} "if t" "set least = 1" "end"
+    }
+    lappend lines "end" "end" "end"
+
+    # Bisect a bracket that holds the boundary
+    lappend lines {let t = ($pass_high eq 1) and ($pass_low eq 0)} "if t" "repeat $steps"
+    lappend lines {let t = (($low) + ($high)) / 2} {set x = "$&t"} {*}$trial
+    lappend lines "if ok" {set high = "$x"} "else" {set low = "$x"} "end" "destroy all" "end" "end"
+    lappend lines "echo \"char: search $key \$high \$low \$pass_high \$pass_low \$least\""
+    return $lines
+}
+
+# Read one search's result: the passing end, or an error when the bracket held no boundary
+proc seq::found {cell fields} {
+    if {[llength $fields] != 5} {
+        error "$cell: search result '$fields' has [llength $fields] fields, expected 5"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field] || [string match -nocase "*nan*" $field] || [string match -nocase "*inf*" $field]} {
+            error "$cell: search result '$fields' has '$field', which is no number"
+        }
+    }
+    lassign $fields high low pass_high pass_low least
+    if {$least == 1 && $pass_low == 1} {
+        return [list $low 0.0 least]
+    }
+    if {$pass_high != 1 || $pass_low != 0} {
+        set reason [expr {$pass_high != 1 ? "fails at both ends" : "passes at both ends"}]
+        error [format "%s: the bracket %.4g to %.4g ns holds no boundary, it %s" $cell [expr {$low * 1e9}] [expr {$high * 1e9}] $reason]
+    }
+    if {$high < $low} {
+        error "$cell: search result '$fields' has its passing end below its failing end"
+    }
+    return [list $high [expr {$high - $low}] bisected]
+}
+
+# Give the step count that narrows a bracket to the resolution
+proc seq::step_count {width} {
+    variable resolution
+    return [expr {max(1, int(ceil(log($width / $resolution) / log(2))))}]
+}
+
+# Write a clock waveform from edges: each {time-of-50% level}, with one ramp
+proc seq::clock_wave {idle ramp vdd edges} {
+    set points [list 0 [expr {$idle * $vdd}]]
+    set level $idle
+    foreach edge $edges {
+        lassign $edge time next
+        lappend points [format %.9g [expr {$time - $ramp / 2}]] [expr {$level * $vdd}]
+        lappend points [format %.9g [expr {$time + $ramp / 2}]] [expr {$next * $vdd}]
+        set level $next
+    }
+    return [join $points " "]
+}
+
+# Give the parameters and node sets that start a deck in a chosen stored state
+proc seq::state_lines {description} {
+    set params {}
+    set lines {}
+    set index 0
+    foreach entry [deck::storage_nodes $description] {
+        lappend params "nk_$index=0"
+        lappend lines ".nodeset v(xdut.[lindex $entry 1])={nk_$index}"
+        incr index
+    }
+    return [list [join $params] $lines]
+}
+
+# Set the node sets for an input vector and stored value; a reset must follow
+proc seq::state_set {description vector present vdd} {
+    set lines {}
+    set index 0
+    foreach entry [deck::storage_nodes $description] {
+        lassign $entry latch node inverted
+        set level [deck::stored_level $description $latch $vector $present]
+        lappend lines "alterparam nk_$index=[expr {($inverted ? 1 - $level : $level) * $vdd}]"
+        incr index
+    }
+    return $lines
+}
+
+# Give the geometry of one setup and hold point: searched range, spacing of clock edges, time step
+proc seq::constraint_timing {clock_slew data_slew} {
+    variable clearance
+    variable reach
+    set scale [expr {100.0 / ($deck::slew_upper - $deck::slew_lower) * 1e-9}]
+    set clock_ramp [expr {$clock_slew * $scale}]
+    set data_ramp [expr {$data_slew * $scale}]
+    set range [expr {($clock_ramp + $data_ramp) / 2 + $reach}]
+    set spacing [expr {$range + $data_ramp + $clock_ramp / 2 + $clearance}]
+    set largest [expr {min(10e-12, max(0.5e-12, ($clock_ramp + $data_ramp) / 10.0))}]
+    return [dict create clock_ramp $clock_ramp data_ramp $data_ramp range $range spacing $spacing largest $largest]
+}
+
+# Write the setup and hold deck of one clock slew over every data slew
+# Each output edge has its own run: the cell starts holding the old value with data at it, data arrives
+# one spacing before the active clock edge at 1.5 spacings and leaves after the run when far from it.
+# Setup moves the arriving edge towards the clock and hold moves the leaving one.
+proc seq::constraint_deck {description corner models netlist ports clock_slew data_slews load} {
+    variable push_out
+    variable seed_floor
+    variable seed_share
+    set flop [flop $description]
+    lassign [clock_levels $flop] idle active
+    set cell [dict get $description cell]
+    set output [lindex [dict get $description outputs] 0]
+    set vdd [dict get $corner vdd]
+    set node "v([deck::net $output])"
+    set half [expr {$vdd * $deck::output_threshold / 100.0}]
+    set band $deck::logic_band
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+
+    lassign [state_lines $description] params nodesets
+    set lines [deck::head "$cell setup and hold at [dict get $corner name], clock slew $clock_slew ns" $models $netlist $corner $description $ports $params]
+    lappend lines "v_[string tolower $clock] [deck::net $clock] 0 pwl(0 [expr {$idle * $vdd}] 1 [expr {$idle * $vdd}])"
+    lappend lines "v_base [deck::net $data] d_1 0"
+    lappend lines "v_arrive d_1 d_2 pwl(0 0 1e-10 $vdd) td=1e-9"
+    lappend lines "v_leave d_2 0 pwl(0 0 1e-10 -$vdd) td=2e-9"
+    lappend lines "c_[string tolower $output] [deck::net $output] 0 [format %.6g [expr {$load * 1e-12}]]"
+    lappend lines {*}$nodesets
+    lappend lines ".control" "set num_threads=1"
+
+    set previous ""
+    for {set j 0} {$j < [llength $data_slews]} {incr j} {
+        set data_slew [lindex $data_slews $j]
+        set timing [constraint_timing $clock_slew $data_slew]
+        dict with timing {}
+        set g $spacing
+        set edge [expr {1.5 * $g}]
+        set end [expr {2.9 * $g}]
+        set wave [clock_wave $idle $clock_ramp $vdd [list [list $edge $active] [list [expr {$edge + $g}] $idle]]]
+        set tran [format "tran %.6g %.9g 0 %.6g" $largest [expr {$end + 10 * $largest}] $largest]
+        set arrive_far [expr {$edge - $g - $data_ramp / 2}]
+        set leave_far [expr {$end + $g}]
+
+        foreach polarity {1 0} {
+            set rising [output_level $description $polarity]
+            set to [expr {$polarity ? $vdd : -$vdd}]
+            lappend lines "* data slew $data_slew ns, data to $polarity"
+            lappend lines {*}[state_set $description [dict create $clock $idle $data [expr {1 - $polarity}]] [expr {1 - $polarity}] $vdd]
+            lappend lines "reset" "save $node"
+            lappend lines "alter @v_[string tolower $clock]\[pwl\] = \[ $wave \]"
+            lappend lines "alter v_base dc=[expr {(1 - $polarity) * $vdd}]"
+            lappend lines "alter @v_arrive\[pwl\] = \[ 0 0 [format %.9g $data_ramp] $to \]"
+            lappend lines "alter @v_leave\[pwl\] = \[ 0 0 [format %.9g $data_ramp] [expr {-$to}] \]"
+            lappend lines [format "alter v_arrive td=%.9g" $arrive_far] [format "alter v_leave td=%.9g" $leave_far]
+
+            # Reference run, with both data edges far from the clock
+            set start_check [expr {$rising ? [format "lt %g" [expr {$band * $vdd}]] : [format "gt %g" [expr {(1 - $band) * $vdd}]]}]
+            set end_check [expr {$rising ? [format "gt %g" [expr {(1 - $band) * $vdd}]] : [format "lt %g" [expr {$band * $vdd}]]}]
+            set name [expr {$polarity ? "rise" : "fall"}]
+            lappend lines $tran
+            lappend lines [format "meas tran qa find %s at=%.9g" $node [expr {$edge - $clock_ramp}]]
+            lappend lines [format "meas tran qb find %s at=%.9g" $node $end]
+            lappend lines "let t = (qa $start_check) and (qb $end_check)"
+            lappend lines "if t"
+            lappend lines [format "meas tran qr when %s=%g %s=1 td=%.9g" $node $half [expr {$rising ? "rise" : "fall"}] $edge]
+            lappend lines [format {let t = qr - %.9g} $edge] {set reference = "$&t"} "destroy all"
+            lappend lines "echo \"char: reference $j $polarity \$reference\""
+
+            # Setup on the arriving edge, hold on the leaving one; larger values pass
+            set opposite [expr {$polarity ? "fall" : "rise"}]
+            foreach {kind source sign} {setup arrive -1 hold leave 1} {
+                set search_name [expr {$kind eq "setup" ? "setup_$name" : "hold_$opposite"}]
+                set trial [list [format {let t = %.9g + %d * ($x)} [expr {$edge - $data_ramp / 2}] $sign] "alter v_$source td=\$&t" $tran]
+                lappend trial [format {let limit = %.9g + %g * ($reference)} $edge [expr {1 + $push_out}]]
+                lappend trial "meas tran qa find $node at=\$&limit"
+                lappend trial [format "meas tran qb find %s at=%.9g" $node $end]
+                lappend trial [format "let ok = (qa %s %g) and (qb %s)" [expr {$rising ? "gt" : "lt"}] $half $end_check]
+                if {$previous eq ""} {
+                    set low [format %.9g [expr {-$range}]]
+                    set high [format %.9g $range]
+                    set count [step_count [expr {2 * $range}]]
+                } else {
+                    set half_width [expr {$seed_floor + $seed_share * abs($data_ramp - [dict get $previous data_ramp]) / 2}]
+                    set low [format {($seed_%s) - %.9g} $search_name $half_width]
+                    set high [format {($seed_%s) + %.9g} $search_name $half_width]
+                    set count [step_count [expr {2 * $half_width}]]
+                }
+                lappend lines {*}[search "$search_name $j" $low $high $count $trial]
+                lappend lines "set seed_$search_name = \"\$high\""
+                lappend lines [format "alter v_%s td=%.9g" $source [expr {$source eq "arrive" ? $arrive_far : $leave_far}]]
+            }
+            lappend lines "else"
+            lappend lines "echo \"char: never 0 $j $polarity \$&qb\""
+            lappend lines "end" "destroy all"
+        }
+        set previous $timing
+    }
+    lappend lines "echo \"$deck::last_line\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read a setup and hold deck: one row of values for each search, over data slew, in ns
+proc seq::constraint_row {cell output count} {
+    check_capture $cell $output
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^char: search (\S+) (\S+) (.*)$} $line -> name j fields]} {
+            continue
+        }
+        if {$name ni {setup_rise setup_fall hold_rise hold_fall} || ![string is integer -strict $j] || $j < 0 || $j >= $count} {
+            error "$cell: search line '$line' is out of the table"
+        }
+        if {[dict exists $result $name $j]} {
+            error "$cell: search line '$line' comes twice"
+        }
+        dict set result $name $j [lindex [found $cell [regexp -all -inline {\S+} $fields]] 0]
+    }
+    set row [dict create]
+    foreach name {setup_rise setup_fall hold_rise hold_fall} {
+        set values {}
+        for {set j 0} {$j < $count} {incr j} {
+            if {![dict exists $result $name $j]} {
+                error "$cell: no $name result for data slew [expr {$j + 1}] of $count"
+            }
+            lappend values [expr {[dict get $result $name $j] * 1e9}]
+        }
+        dict set row $name $values
+    }
+    return $row
+}
+
+# Write the pulse width deck over clock slews
+# Each pulse has its own run, which starts with the cell holding the old value and data at the new one:
+# a high pulse moves the output at its opening edge, a low pulse at its closing edge.
+proc seq::pulse_deck {description corner models netlist ports slews load} {
+    variable push_out
+    variable seed_floor
+    variable seed_share
+    variable clearance
+    variable rail_time
+    set flop [flop $description]
+    lassign [clock_levels $flop] idle active
+    set cell [dict get $description cell]
+    set output [lindex [dict get $description outputs] 0]
+    set vdd [dict get $corner vdd]
+    set node "v([deck::net $output])"
+    set half [expr {$vdd * $deck::output_threshold / 100.0}]
+    set band $deck::logic_band
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set source v_[string tolower $clock]
+
+    lassign [state_lines $description] params nodesets
+    set lines [deck::head "$cell pulse width at [dict get $corner name]" $models $netlist $corner $description $ports $params]
+    lappend lines "$source [deck::net $clock] 0 pwl(0 [expr {$idle * $vdd}] 1 [expr {$idle * $vdd}])"
+    lappend lines "v_[string tolower $data] [deck::net $data] 0 0"
+    lappend lines "c_[string tolower $output] [deck::net $output] 0 [format %.6g [expr {$load * 1e-12}]]"
+    lappend lines {*}$nodesets
+    lappend lines ".control" "set num_threads=1"
+
+    set previous ""
+    set scale [expr {100.0 / ($deck::slew_upper - $deck::slew_lower) * 1e-9}]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set ramp [expr {[lindex $slews $i] * $scale}]
+        set g [expr {2 * $ramp + 1.5e-9 + $clearance}]
+        set largest [expr {min(10e-12, max(0.5e-12, $ramp / 5.0))}]
+        set opening [expr {0.5 * $g}]
+        set end [expr {2.5 * $g}]
+        set tran [format "tran %.6g %.9g 0 %.6g" $largest [expr {$end + 10 * $largest}] $largest]
+
+        foreach {name start_clock polarity} [list high_rise $idle 1 high_fall $idle 0 low_fall $active 0 low_rise $active 1] {
+            set rising [output_level $description $polarity]
+            set after [expr {1 - $start_clock}]
+            set start_check [expr {$rising ? [format "lt %g" [expr {$band * $vdd}]] : [format "gt %g" [expr {(1 - $band) * $vdd}]]}]
+            set end_check [expr {$rising ? [format "gt %g" [expr {(1 - $band) * $vdd}]] : [format "lt %g" [expr {$band * $vdd}]]}]
+            lappend lines "* clock slew [lindex $slews $i] ns, $name"
+            lappend lines {*}[state_set $description [dict create $clock $start_clock $data $polarity] [expr {1 - $polarity}] $vdd]
+            lappend lines "reset" "save $node"
+            lappend lines "alter v_[string tolower $data] dc=[expr {$polarity * $vdd}]"
+            lappend lines "alter @$source\[pwl\] = \[ [clock_wave $start_clock $ramp $vdd [list [list $opening $after] [list [expr {$opening + $g}] $start_clock]]] \]"
+
+            # Reference run, with the pulse as wide as the spacing; the output moves at the active edge
+            set edge [expr {$after == $active ? $opening : $opening + $g}]
+            lappend lines $tran
+            lappend lines [format "meas tran qa find %s at=%.9g" $node [expr {$opening - $ramp}]]
+            lappend lines [format "meas tran qb find %s at=%.9g" $node $end]
+            lappend lines "let t = (qa $start_check) and (qb $end_check)"
+            lappend lines "if t"
+            lappend lines [format "meas tran qr when %s=%g %s=1 td=%.9g" $node $half [expr {$rising ? "rise" : "fall"}] $edge]
+            lappend lines [format {let t = qr - %.9g} $edge] {set reference = "$&t"} "destroy all"
+            lappend lines "echo \"char: reference $i $name \$reference\""
+
+            # Move the closing edge; a low pulse's output edge moves with it
+            set wave [clock_wave $start_clock $ramp $vdd [list [list $opening $after]]]
+            set trial [list [format {let pulse_start = %.9g + ($x)} [expr {$opening - $ramp / 2}]] [format {let pulse_end = pulse_start + %.9g} $ramp]]
+            lappend trial "alter @$source\[pwl\] = \[ $wave \$&pulse_start [expr {$after * $vdd}] \$&pulse_end [expr {$start_clock * $vdd}] \]"
+            lappend trial $tran
+            if {$after == $active} {
+                lappend trial [format {let limit = %.9g + %g * ($reference)} $opening [expr {1 + $push_out}]]
+            } else {
+                lappend trial [format {let limit = %.9g + ($x) + %g * ($reference)} $opening [expr {1 + $push_out}]]
+            }
+            lappend trial "meas tran qa find $node at=\$&limit"
+            lappend trial [format "meas tran qb find %s at=%.9g" $node $end]
+            lappend trial [format "let ok = (qa %s %g) and (qb %s)" [expr {$rising ? "gt" : "lt"}] $half $end_check]
+            set floor [format %.9g [expr {$ramp + $rail_time}]]
+            if {$previous eq ""} {
+                set low $floor
+                set high [format %.9g $g]
+                set count [step_count [expr {$g - $floor}]]
+            } else {
+                set half_width [expr {$seed_floor + $seed_share * abs($ramp - $previous)}]
+                set low [format {($seed_%s) - %.9g} $name $half_width]
+                set high [format {($seed_%s) + %.9g} $name $half_width]
+                set count [step_count [expr {2 * $half_width}]]
+            }
+            lappend lines {*}[search "$name $i" $low $high $count $trial $floor]
+            lappend lines "set seed_$name = \"\$high\""
+            lappend lines "else"
+            lappend lines "echo \"char: never $i 0 $name \$&qb\""
+            lappend lines "end" "destroy all"
+        }
+        set previous $ramp
+    }
+    lappend lines "echo \"$deck::last_line\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read a pulse deck: the high and low pulse widths in ns over clock slew, the larger of the two output edges
+proc seq::pulse_row {cell output count} {
+    check_capture $cell $output
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^char: search (\S+) (\S+) (.*)$} $line -> name i fields]} {
+            continue
+        }
+        if {$name ni {high_rise high_fall low_fall low_rise} || ![string is integer -strict $i] || $i < 0 || $i >= $count} {
+            error "$cell: search line '$line' is out of the table"
+        }
+        if {[dict exists $result $name $i]} {
+            error "$cell: search line '$line' comes twice"
+        }
+        dict set result $name $i [lindex [found $cell [regexp -all -inline {\S+} $fields]] 0]
+    }
+    set widths [dict create high {} low {}]
+    for {set i 0} {$i < $count} {incr i} {
+        foreach kind {high low} {
+            set values {}
+            foreach edge {rise fall} {
+                if {![dict exists $result ${kind}_$edge $i]} {
+                    error "$cell: no ${kind}_$edge pulse result for clock slew [expr {$i + 1}] of $count"
+                }
+                lappend values [expr {[dict get $result ${kind}_$edge $i] * 1e9}]
+            }
+            dict lappend widths $kind [largest $values]
+        }
+    }
+    return $widths
+}
