@@ -1,6 +1,6 @@
 # Characteriser cases
 
-Inputs for `tests/char.test`. The table and point cases build their ngspice result rows inside the test, so they have no files here.
+Inputs for `tests/char.test` and `tests/seq.test`. The table and point cases build their ngspice result rows inside the test, so they have no files here.
 
 | file | expected |
 |---|---|
@@ -13,6 +13,14 @@ Inputs for `tests/char.test`. The table and point cases build their ngspice resu
 | `short_row.arcs` | fails: a state row with one level for two inputs |
 | `no_output.arcs` | fails: no output |
 | `zero_drive.arcs` | fails: a drive of 0 |
+| `flop_edge.arcs` | fails: a clock edge `up` |
+| `flop_short.arcs` | fails: a flop line without its next state |
+| `flop_key.arcs` | fails: the misspelled flop key `dta` |
+| `flop_data.arcs` | fails: a data pin that is no input |
+| `flop_slave.arcs` | fails: no slave storage nodes |
+| `flop_node.arcs` | fails: a storage node `m-b` that is no name |
+| `tied/tied_1.spice` with `tied/tied_1.arcs` | tgff_1's schematic netlist with Q shorted to VGND in place of its output stage; the setup and hold deck stops with an error naming tied_1, because the flop never captures |
+| `tgff_1_setup.sp` | a tgff_1 deck written apart from the characteriser (pulse clock, data moved by `alterparam` and `reset`, 1 ps time step), which sweeps the rising data edge in 1 ps steps at 0.15 ns on both pins; its boundary must lie within 3 ps of the committed typical Liberty's setup, and rising and falling data differ there by more than 6 ps |
 | `limits_missing.toml` | fails: a corner without `vdd` |
 | `limits_garbled.toml` | fails: `vdd = 1.8 V` |
 | `limits_none.toml` | fails: no `[[corner]]` |
