@@ -29,7 +29,7 @@ BLOCK_SEED := 42
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LAYER_MAP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
 
-.PHONY: all views schematics layouts extracted characterise block datasheets compare signoff check test unit update-views clean
+.PHONY: all views schematics layouts extracted characterise block datasheets compare kitchar signoff check test unit update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -121,6 +121,17 @@ datasheets: $(SHEETS) $(PICTURES)
 # Set each logic cell beside its kit cell in one bench
 compare: extracted
 	tclsh benches/compare.tcl
+
+# Characterise the kit's flop with the project's sequential code and set it beside the kit's Liberty
+KIT_FLOP := sky130_fd_sc_hd__dfxtp_1
+
+build/extracted/$(KIT_FLOP).spice: $(SIGNOFF_CONFIG)
+	@mkdir -p build/log
+	signoff extract $(SIGNOFF_CONFIG) $(KIT_FLOP) >build/log/extract.$(KIT_FLOP).log 2>&1 \
+	  || { tail -n 20 build/log/extract.$(KIT_FLOP).log; exit 1; }
+
+kitchar: build/extracted/$(KIT_FLOP).spice
+	tclsh benches/kitchar.tcl
 
 # Copy freshly built views over the committed ones
 update-views: views characterise
