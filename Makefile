@@ -12,8 +12,8 @@ SCHEMATICS := $(foreach cell,$(CELLS),build/schem/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 TEMPLATE_FILES := $(TEMPLATE) tilqa/techdata.tcl
 
-# Cells with an arc description are characterised; the rest have no logic
-CHAR_CELLS := $(sort $(notdir $(basename $(wildcard cells/*/*.arcs))))
+# Built cells with an arc description are characterised; the rest have no logic
+CHAR_CELLS := $(filter $(CELLS),$(sort $(notdir $(basename $(wildcard cells/*/*.arcs)))))
 EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 LIBERTY := build/liberty/tilqa_tt_025C_1v80.lib build/liberty/tilqa_ss_100C_1v60.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
