@@ -12,14 +12,13 @@ namespace eval seq {
     variable seed_floor 30e-12
     variable seed_share 0.2
 
-    # Clearance in s between a searched edge's range and the next clock edge
-    variable clearance 0.3e-9
+    # A wide search reaches this far in s beyond the two half ramps, and every searched edge
+    # stays this clear of the next clock edge
     variable reach 0.5e-9
+    variable clearance 0.3e-9
 
     # The narrowest pulse holds the rail this long, so that its edges never meet
     variable rail_time 1e-12
-
-    variable bisections 0
 }
 
 # Give the slews of the setup, hold and pulse tables: the smallest, middle and largest of the delay tables
@@ -337,8 +336,6 @@ proc seq::clock_tables {description corner slews loads edge_rows step_rows} {
 # The trial script runs with the set variable x holding the value to try, and leaves the vector ok.
 proc seq::search {key low high steps trial {floor ""}} {
     variable widenings
-    variable bisections
-    incr bisections
     set lines [list "* search $key" "let t = $low" {set low = "$&t"} "let t = $high" {set high = "$&t"} "set least = 0"]
     if {$floor ne ""} {
         lappend lines "let t = $floor" {set floor = "$&t"} {let width = ($high) - ($low)}

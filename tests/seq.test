@@ -111,8 +111,8 @@ test seq-leakage-master {the master follows data while the clock is low and hold
 
 test seq-leakage-nodes {the leakage deck sets every storage node, inverted where the description says} -body {
     set text [deck::leakage $flop $typical {} netlist.spice {D CLK Q VPWR VGND VPB VNB} [list [list {D 1 CLK 0} 0]]]
-    list [regexp -all -inline {\.nodeset v\(xdut\.[a-z]+\)=\{nk_[0-9]\}} $text] [regexp -all -inline {alterparam nk_[0-9]=[0-9.]+} $text]
-} -result {{.nodeset v(xdut.m)={nk_0} .nodeset v(xdut.mb)={nk_1} .nodeset v(xdut.sb)={nk_2} .nodeset v(xdut.s)={nk_3}} {alterparam nk_0=1.8 alterparam nk_1=0.0 alterparam nk_2=1.8 alterparam nk_3=0.0}}
+    list [join [regexp -all -inline {\.nodeset v\(xdut\.[a-z]+\)=\{nk_[0-9]\}} $text] ", "] [join [regexp -all -inline {alterparam nk_[0-9]=[0-9.]+} $text] ", "]
+} -result {{.nodeset v(xdut.m)={nk_0}, .nodeset v(xdut.mb)={nk_1}, .nodeset v(xdut.sb)={nk_2}, .nodeset v(xdut.s)={nk_3}} {alterparam nk_0=1.8, alterparam nk_1=0.0, alterparam nk_2=1.8, alterparam nk_3=0.0}}
 
 # Worst values
 test seq-largest-first {the largest value is kept when it comes first} -body {
@@ -163,7 +163,7 @@ test seq-clock-tables {the clock-to-output table holds the delay from the clock'
 test seq-clock-missing {a clock deck that lost one row is refused} -body {
     lassign [fake_clock_rows $flop $slews $loads 0.2 {}] edges others
     seq::clock_tables $flop $typical $slews $loads $edges [lrange $others 1 end]
-} -returnCodes error -match glob -result {tgff_1: 65 of 66 clock results came back}
+} -returnCodes error -match glob -result {tgff_1: 59 of 60 clock results came back}
 
 test seq-clock-garbled {a clock row short of a field is refused} -body {
     lassign [fake_clock_rows $flop $slews $loads 0.2 {}] edges others

@@ -257,6 +257,8 @@ Each cell has a short arc description beside its schematic:
 | `output Y {!A}` | an output and its Liberty function |
 | `state IQ {A B} {L L : - : L, H H : - : H, L H : - : N, H L : - : N}` | a state node with its Liberty state table; an output's function may then read `IQ` |
 | `drive 2` | multiplies the table's loads, for a stronger output stage |
+| `flop IQ IQ_N clock CLK edge rise data D next D` | a flip-flop: its state node and the node's inverse, the clock pin and its active edge (`rise` or `fall`), the data pin and the Liberty `next_state`; an output's function may then read `IQ` |
+| `storage master m !mb` | the nodes of one latch by their schematic names, `!` marking a node that holds the inverse; a flop names its `master` and `slave` latches |
 
 From the description alone, the characteriser finds every input edge that moves an output and
 the side states in which it does. Combinational arcs carry the slowest side state at each table
@@ -283,6 +285,36 @@ a `specify` block, whose delays are the middle values of the typical corner's ta
 characterise some cells or corners while working:
 
     tclsh char/char.tcl --corners tt --jobs 4 inv_1 maj3_1
+
+### Flip-flops
+
+A flop has its own decks at each corner: one for clock-to-Q, one for setup and hold at each of
+three clock slews, one for the pulse widths, and the leakage deck. The setup, hold and pulse
+decks search inside ngspice, so each runs as one process. A search starts from the cell holding
+the old value (set by `.nodeset` on the storage nodes), moves one data or clock edge with `alter`
+and bisects until the bracket is 1 ps wide. The count of bisection steps follows from the
+bracket's width, and a seeded bracket that misses its boundary is doubled up to four times
+before the search fails.
+
+| figure | method |
+|---|---|
+| clock-to-Q, output slew | 5 by 5 tables over clock slew and load, for Q rising and falling, from 50 % of CLK |
+| setup and hold | 3 by 3 tables over clock slew (Liberty `index_1`) and data slew (`index_2`), the smallest, middle and largest slews of the delay tables, for rising and falling D; the value is where clock-to-Q is pushed out by 10 % over a reference run with the data edges far away, with Q at its new rail at the end of the run, and the middle load on Q |
+| minimum pulse width | a table over the same three clock slews, high and low pulse, the larger over both Q edges, at the same 10 % push-out; at slow slews even a pulse that holds the rail for only 1 ps captures, and the table then gives that least width, the full ramp plus 1 ps |
+| internal energy | on Q, per clock edge that moves Q (less leakage and the load's C·VDD²); on CLK, per clock edge that leaves Q alone; on D, per data edge with the master open |
+| pin capacitance | charge drawn from the pin's source over its steps at the middle point, the larger over the steps of each edge |
+| leakage | each input state with each stored value, eight states for tgff_1 |
+
+The first data slew of each setup and hold deck is searched across a wide bracket, and each
+following one is seeded from its neighbour with a bracket of 30 ps either side plus a tenth of
+the change in data ramp. Setup and hold of one Q edge share its reference run. A deck whose Q never reaches the
+value it should capture stops the characteriser with an error that names the cell.
+
+`make kitchar` runs the same code on the kit's sky130_fd_sc_hd__dfxtp_1, extracted by
+`signoff extract`, at the kit's own table points at tt, and writes `build/doc/kitchar.md`, which
+sets the figures beside the kit's Liberty. The script fails when a clock-to-Q ratio lies outside
+0.7 to 1.4, or a setup or hold at the middle point is more than 30 % and more than 100 ps away
+from the kit's, because either names a fault of the method.
 
 ## Sign-off and open items
 
