@@ -157,6 +157,11 @@ proc arcs::read_flop {cell path number words} {
     return $flop
 }
 
+# Give a description's flop, or nothing for a description written without one
+proc arcs::flop_of {description} {
+    return [expr {[dict exists $description flop] ? [dict get $description flop] : ""}]
+}
+
 # Refuse a pin name that Liberty and SPICE cannot both carry
 proc arcs::check_name {cell path number name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -250,7 +255,7 @@ proc arcs::output_level {description output vector present} {
     if {$state ne ""} {
         dict set values [dict get $state node] $present
     }
-    set flop [dict get $description flop]
+    set flop [flop_of $description]
     if {$flop ne ""} {
         dict set values [dict get $flop node] $present
         dict set values [dict get $flop inverse] [expr {1 - $present}]

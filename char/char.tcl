@@ -323,7 +323,7 @@ proc char::main {arguments} {
         set models [kit::model_lines $library [dict get $corner process]]
         dict for {cell entry} $descriptions {
             set description [dict get $entry description]
-            if {[dict get $description flop] ne ""} {
+            if {[arcs::flop_of $description] ne ""} {
                 foreach {path kind} [flop_decks $build $corner $models $entry] {
                     lappend long $path
                     dict set plan $path [dict merge $kind [dict create corner $corner cell $cell]]

@@ -179,7 +179,7 @@ proc deck::leakage_states {description} {
     set result {}
     set stateful [expr {[dict get $description state] ne ""}]
     foreach vector [arcs::assignments [dict get $description inputs]] {
-        if {[dict get $description flop] ne ""} {
+        if {[arcs::flop_of $description] ne ""} {
             lappend result [list $vector 0] [list $vector 1]
             continue
         }
@@ -257,7 +257,7 @@ proc deck::leakage {description corner models netlist ports states} {
 
 # List a flop's storage nodes: latch, node and whether it holds the inverse
 proc deck::storage_nodes {description} {
-    if {[dict get $description flop] eq ""} {
+    if {[arcs::flop_of $description] eq ""} {
         return {}
     }
     set result {}

@@ -75,7 +75,7 @@ proc liberty::cell {entry slews {constraint_slews ""}} {
     lappend lines "        area : [number [dict get $entry area]];"
     lappend lines "        cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";"
     lappend lines "        cell_leakage_power : [number [expr {$total / [llength $states]}]];"
-    if {[dict get $description flop] ne ""} {
+    if {[arcs::flop_of $description] ne ""} {
         lappend lines {*}[flop $entry $slews $constraint_slews]
         lappend lines "    \}"
         return $lines
@@ -293,7 +293,7 @@ proc liberty::library {name corner cells slews {constraint_slews ""}} {
     lappend lines "        index_1($indices);" "        index_2($indices);" "    \}"
     set flops 0
     foreach entry $cells {
-        if {[dict get $entry description flop] ne ""} {
+        if {[arcs::flop_of [dict get $entry description]] ne ""} {
             incr flops
         }
     }

@@ -32,7 +32,7 @@ proc seq::constraint_slews {{slews ""}} {
 # Give a flop's description, refusing what the characteriser does not handle
 proc seq::flop {description} {
     set cell [dict get $description cell]
-    set flop [dict get $description flop]
+    set flop [arcs::flop_of $description]
     if {$flop eq ""} {
         error "$cell: the arc description has no flop"
     }
