@@ -6,7 +6,7 @@ source [file join $datasheet_folder libread.tcl]
 source [file join $datasheet_folder .. tilqa lef.tcl]
 
 namespace eval sheet {
-    # Release-1 cells, the kit cell each is set beside, and what it is
+    # Cells, the kit cell each is set beside, and what it is
     variable cells {
         inv_1 {
             kit sky130_fd_sc_hd__inv_1
@@ -27,6 +27,10 @@ namespace eval sheet {
         celem2k_1 {
             kit ""
             about "celem2k_1 is a two-input C-element with a weak keeper. Y follows A and B when they agree and keeps its value while they differ."
+        }
+        tgff_1 {
+            kit sky130_fd_sc_hd__dfxtp_1
+            about "tgff_1 is a D flip-flop that takes D at the rising edge of CLK. Its master and slave latches are inverter loops closed by clocked transmission gates, and a third transmission gate joins them. It buffers its own clock, so CLK drives one gate pair."
         }
         tap_1 {
             kit sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -336,6 +340,9 @@ proc sheet::flop_timing {library cell slew load constraint} {
             dict set result ${kind}_$edge [one $library [lindex $groups 0] ${edge}_constraint "$kind of $name/$data" $constraint]
         }
     }
+    set table [lindex [libread::groups [lindex $groups 0 1] rise_constraint] 0]
+    dict set result points [libread::index $library [lindex $table 2] "index_1 of the hold of $name/$data" \
+        [lindex [libread::complex [lindex $table 1] index_1] 0]]
     set groups [typed $library $cell $clock min_pulse_width]
     if {[llength $groups] != 1} {
         error "[dict get $library path]: $name/$clock has [llength $groups] min_pulse_width groups, not one"
@@ -599,6 +606,8 @@ proc sheet::document {entry} {
             $clock [dict get $entry constraint related] $data [dict get $entry constraint constrained] $clock]
         append text " Between table points, each table is interpolated bilinearly."
         lappend lines $text ""
+        set points [lmap point [dict get $entry figures tt ours flop points] {format %g $point}]
+        lappend lines "The setup and hold tables of $cell have their points at [join [lrange $points 0 end-1] {, }] and [lindex $points end] ns of either slew, so between points they are interpolated across a wide span, where setup and hold bend. The figures that ngspice gives at this very point are in `doc/compare.md`." ""
         set rows {}
         foreach {edge label} {rise rising fall falling} {
             foreach {key name unit} {delay "clock to output" ps slew slew ps energy "internal energy" fJ} {

@@ -14,9 +14,9 @@ module tgff_1 (D, CLK, Q, VPWR, VGND, VPB, VNB);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2108, 0.2365);
-    $setuphold(posedge CLK, posedge D, 0.0158, 0.0232);
-    $setuphold(posedge CLK, negedge D, 0.0360, -0.0250);
+    (posedge CLK => (Q +: D)) = (0.3307, 0.3633);
+    $setuphold(posedge CLK, posedge D, -0.0065, 0.0622);
+    $setuphold(posedge CLK, negedge D, 0.0340, -0.0175);
     $width(posedge CLK, 0.2510);
     $width(negedge CLK, 0.2510);
   endspecify

@@ -83,8 +83,6 @@ The ratio is our figure over the kit's, and a ratio beyond a factor of 2 either 
 
 tgff_1 is a positive-edge D flip-flop built from a transmission-gate master latch and slave latch, each with its feedback closed through a clocked transmission gate. It is set beside sky130_fd_sc_hd__dfxtp_1 in one ngspice deck that holds both cells, on the same models, supply and temperature as the pairs above.
 
-Note that in this run tgff_1 has no LEF in build/lef, so its area is not given, and the tgff_1 netlist in build/extracted is its schematic netlist, without parasitics. The page must be written again once the cell is drawn and extracted.
-
 ### Conditions
 
 Every point is the middle point of a table of sky130_fd_sc_hd__dfxtp_1 in sky130_fd_sc_hd__tt_025C_1v80. Q carries the load of the clock-to-Q point in every run.
@@ -101,18 +99,18 @@ Every point is the middle point of a table of sky130_fd_sc_hd__dfxtp_1 in sky130
 
 | figure | tgff_1 | sky130_fd_sc_hd__dfxtp_1 | ratio |
 |---|---|---|---|
-| clock-to-Q, rising Q (ps) | 210 | 380 | 0.55 |
-| clock-to-Q, falling Q (ps) | 235 | 366 | 0.64 |
-| setup, rising D (ps) | 54.2 | 95.7 | 0.57 |
-| setup, falling D (ps) | 102 | 224 | **0.46** |
-| hold, rising D (ps) | 7.08 | -64.0 | n/a |
-| hold, falling D (ps) | -82.3 | -146 | n/a |
-| D capacitance (fF) | 2.76 | 1.83 | 1.51 |
-| CLK capacitance (fF) | 1.37 | 2.04 | 0.67 |
-| energy per cycle, 10 % activity (fJ) | 20.5 | 46.4 | **0.44** |
-| energy per cycle, 50 % activity (fJ) | 33.0 | 67.1 | **0.49** |
-| area (um²) | not drawn | 20.0 | n/a |
-| mean leakage (pW) | 722 | 58.9 | **12.25** |
+| clock-to-Q, rising Q (ps) | 327 | 380 | 0.86 |
+| clock-to-Q, falling Q (ps) | 360 | 366 | 0.98 |
+| setup, rising D (ps) | 38.9 | 95.7 | **0.41** |
+| setup, falling D (ps) | 101 | 224 | **0.45** |
+| hold, rising D (ps) | 50.3 | -64.0 | n/a |
+| hold, falling D (ps) | -75.7 | -146 | n/a |
+| D capacitance (fF) | 4.89 | 1.83 | **2.67** |
+| CLK capacitance (fF) | 2.34 | 2.04 | 1.15 |
+| energy per cycle, 10 % activity (fJ) | 46.7 | 46.4 | 1.01 |
+| energy per cycle, 50 % activity (fJ) | 65.9 | 67.1 | 0.98 |
+| area (um²) | 26.3 | 20.0 | 1.31 |
+| mean leakage (pW) | 722 | 58.9 | **12.24** |
 | devices | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8 | |
 
 ### Method
@@ -149,8 +147,88 @@ You regenerate this page from the project's root with `make compare`, which buil
 
     tclsh benches/compare.tcl
 
-The script runs `signoff extract` on the kit cells of its pair table and on sky130_fd_sc_hd__dfxtp_1, takes our cells' netlists from the build, and runs one ngspice process for each pair and one for the flip-flops. This page was written by that command on 2026-12-21 with ngspice-45, from commit 2b377c2.
+The script runs `signoff extract` on the kit cells of its pair table and on sky130_fd_sc_hd__dfxtp_1, takes our cells' netlists from the build, and runs one ngspice process for each pair and one for the flip-flops. This page was written by that command on 2026-12-21 with ngspice-45, from commit 119282b with uncommitted changes.
 
-## sky130_fd_sc_hd__dfxtp_1 by the project's characteriser
+## sky130_fd_sc_hd__dfxtp_1 through the project's flop characteriser
 
-This section was not written for this run, because the characterisation of sky130_fd_sc_hd__dfxtp_1 by the project's characteriser against the kit's Liberty was not there when the page was written.
+The kit's sky130_fd_sc_hd__dfxtp_1 is characterised here by the same sequential code that characterises tgff_1, on the netlist that `signoff extract` writes for it, with the kit's tt models at 1.8 V and 25 °C. Each figure is set beside the kit's own sky130_fd_sc_hd__tt_025C_1v80 at the same table point. Clock-to-Q is read at three clock slews and three loads of the kit's `cell_rise` index, and setup and hold at every point of the kit's 3 by 3 constraint tables (clock slew by data slew). Setup and hold are found where clock-to-Q is pushed out by 10 % over its value with the data edge far away, with 8 fF on Q.
+
+| figure | clock slew (ns) | load (pF) | ours (ns) | kit (ns) | ratio |
+|---|---|---|---|---|---|
+| clock to Q rising | 0.01 | 0.0005 | 0.2718 | 0.2692 | 1.01 |
+| clock to Q rising | 0.01 | 0.00900162 | 0.3386 | 0.3280 | 1.03 |
+| clock to Q rising | 0.01 | 0.162058 | 1.4673 | 1.3109 | 1.12 |
+| clock to Q rising | 0.122474 | 0.0005 | 0.3131 | 0.3109 | 1.01 |
+| clock to Q rising | 0.122474 | 0.00900162 | 0.3797 | 0.3697 | 1.03 |
+| clock to Q rising | 0.122474 | 0.162058 | 1.5084 | 1.3506 | 1.12 |
+| clock to Q rising | 1.5 | 0.0005 | 0.4943 | 0.5228 | 0.95 |
+| clock to Q rising | 1.5 | 0.00900162 | 0.5610 | 0.5816 | 0.96 |
+| clock to Q rising | 1.5 | 0.162058 | 1.6897 | 1.5599 | 1.08 |
+| clock to Q falling | 0.01 | 0.0005 | 0.2870 | 0.2652 | 1.08 |
+| clock to Q falling | 0.01 | 0.00900162 | 0.3259 | 0.3041 | 1.07 |
+| clock to Q falling | 0.01 | 0.162058 | 0.8207 | 0.8185 | 1.00 |
+| clock to Q falling | 0.122474 | 0.0005 | 0.3275 | 0.3067 | 1.07 |
+| clock to Q falling | 0.122474 | 0.00900162 | 0.3665 | 0.3455 | 1.06 |
+| clock to Q falling | 0.122474 | 0.162058 | 0.8613 | 0.8597 | 1.00 |
+| clock to Q falling | 1.5 | 0.0005 | 0.4993 | 0.5034 | 0.99 |
+| clock to Q falling | 1.5 | 0.00900162 | 0.5385 | 0.5422 | 0.99 |
+| clock to Q falling | 1.5 | 0.162058 | 1.0333 | 1.0554 | 0.98 |
+
+| figure | clock slew (ns) | data slew (ns) | ours (ns) | kit (ns) | difference (ps) | ratio |
+|---|---|---|---|---|---|---|
+| setup, rising D | 0.01 | 0.01 | 0.0676 | 0.0508 | 17 | 1.33 |
+| setup, rising D | 0.01 | 0.5 | 0.1775 | 0.1650 | 13 | 1.08 |
+| setup, rising D | 0.01 | 1.5 | 0.2482 | 0.2435 | 5 | 1.02 |
+| setup, rising D | 0.5 | 0.01 | -0.0018 | -0.0181 | 16 | 0.10 |
+| setup, rising D | 0.5 | 0.5 | 0.0959 | 0.0838 | 12 | 1.14 |
+| setup, rising D | 0.5 | 1.5 | 0.1504 | 0.1477 | 3 | 1.02 |
+| setup, rising D | 1.5 | 0.01 | -0.0094 | -0.0454 | 36 | 0.21 |
+| setup, rising D | 1.5 | 0.5 | 0.0830 | 0.0504 | 33 | 1.65 |
+| setup, rising D | 1.5 | 1.5 | 0.1307 | 0.1106 | 20 | 1.18 |
+| setup, falling D | 0.01 | 0.01 | 0.1065 | 0.1033 | 3 | 1.03 |
+| setup, falling D | 0.01 | 0.5 | 0.3298 | 0.3188 | 11 | 1.03 |
+| setup, falling D | 0.01 | 1.5 | 0.6601 | 0.6207 | 39 | 1.06 |
+| setup, falling D | 0.5 | 0.01 | 0.0000 | -0.0108 | 11 | none |
+| setup, falling D | 0.5 | 0.5 | 0.2181 | 0.1998 | 18 | 1.09 |
+| setup, falling D | 0.5 | 1.5 | 0.5438 | 0.4980 | 46 | 1.09 |
+| setup, falling D | 1.5 | 0.01 | -0.0704 | -0.0967 | 26 | 0.73 |
+| setup, falling D | 1.5 | 0.5 | 0.1477 | 0.1090 | 39 | 1.35 |
+| setup, falling D | 1.5 | 1.5 | 0.4673 | 0.4036 | 64 | 1.16 |
+| hold, rising D | 0.01 | 0.01 | -0.0313 | -0.0285 | -3 | 1.10 |
+| hold, rising D | 0.01 | 0.5 | -0.1264 | -0.1317 | 5 | 0.96 |
+| hold, rising D | 0.01 | 1.5 | -0.1656 | -0.1858 | 20 | 0.89 |
+| hold, rising D | 0.5 | 0.01 | 0.0253 | 0.0356 | -10 | 0.71 |
+| hold, rising D | 0.5 | 0.5 | -0.0646 | -0.0603 | -4 | 1.07 |
+| hold, rising D | 0.5 | 1.5 | -0.1022 | -0.1144 | 12 | 0.89 |
+| hold, rising D | 1.5 | 0.01 | 0.0258 | 0.0579 | -32 | 0.44 |
+| hold, rising D | 1.5 | 0.5 | -0.0615 | -0.0354 | -26 | 1.74 |
+| hold, rising D | 1.5 | 1.5 | -0.0991 | -0.0896 | -10 | 1.11 |
+| hold, falling D | 0.01 | 0.01 | -0.0383 | -0.0468 | 8 | 0.82 |
+| hold, falling D | 0.01 | 0.5 | -0.2442 | -0.2513 | 7 | 0.97 |
+| hold, falling D | 0.01 | 1.5 | -0.5147 | -0.5178 | 3 | 0.99 |
+| hold, falling D | 0.5 | 0.01 | 0.0650 | 0.0636 | 1 | 1.02 |
+| hold, falling D | 0.5 | 0.5 | -0.1461 | -0.1408 | -5 | 1.04 |
+| hold, falling D | 0.5 | 1.5 | -0.4334 | -0.4147 | -19 | 1.05 |
+| hold, falling D | 1.5 | 0.01 | 0.1279 | 0.1409 | -13 | 0.91 |
+| hold, falling D | 1.5 | 0.5 | -0.0814 | -0.0598 | -22 | 1.36 |
+| hold, falling D | 1.5 | 1.5 | -0.3718 | -0.3349 | -37 | 1.11 |
+
+### Reading the figures
+
+Clock-to-Q lies between 0.95 and 1.12 times the kit's figure. The kit's tables come from the kit's own characterisation and not from this netlist, so model and extraction differences are expected to move delays by a factor of 0.8 to 1.2 at tt. A clock-to-Q ratio outside 0.7 to 1.4, or a setup or hold at the middle point (0.5 ns on both pins) more than 30 % and more than 100 ps away from the kit's, would name a fault of the method, and the script then fails and lists it below. Near the fastest slews setup and hold lie close to zero, where a sign can differ without a fault, so no ratio is given where the two figures differ in sign or the kit's lies within 10 ps of zero.
+
+Our setup or hold is the larger, that is the more demanding, at 25 of the 36 constraint points. Setup differs from the kit's by at most 64 ps and hold by at most 37 ps. The kit states its criterion only as a 10 % delay degradation (`violation_delay_degrade_pct`), and not the load on Q, the trip point of its degradation or how it settles the end of a search, so differences of a few tens of picoseconds, largest at the slowest slews, are within what the two methods leave open.
+
+No figure is beyond those bounds.
+
+### Run
+
+| item | value |
+|---|---|
+| date | 2026-12-21 |
+| commit | 119282b with changes not yet committed |
+| ngspice | 45 |
+| ngspice processes | 4 |
+| transient runs | 451 |
+
+You regenerate this section with `make kitchar`, which extracts the kit cell and runs `tclsh benches/kitchar.tcl`.
