@@ -6,8 +6,9 @@ no part in it. They worked concrete cases through it and reported the faults the
 A second reading of the plan added five cases, the first sign-off runs of the drawn cells
 added three more, a review of the first landing at the skewed process corners added one,
 the drawing of buf_2 added one, the kit comparison of the characterised cells added one, the
-first run of Tilqa's own checks added two, and a fresh build with an empty HOME and a run of
-Tilqa on the kit's own cells added three.
+first run of Tilqa's own checks added two, a fresh build with an empty HOME and a run of
+Tilqa on the kit's own cells added three, the reading of the release-2 plan added two, and the
+first flip-flop's comparison with the kit added one.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row whose test belongs to a part not built yet names that
 part, and the part stays on the pending list until it lands.
@@ -300,3 +301,40 @@ part, and the part stays on the pending list until it lands.
        float in that netlist and are not part of the fill figures, and the pending list holds a
        ``tool:`` row.
      - ``benches/rails.sp`` in ``signoff run``.
+   * - 29
+     - Characterisation by the plan's method needs about 40 CPU-minutes, with some 440 transients
+       for each flop and corner, 8 to 10 s of model loading for each ngspice process and 0.2 s
+       for each ``reset``, against 25 in the budget.
+     - medium
+     - Characterisation is budgeted at 40 CPU-minutes. The setup and hold searches are seeded
+       from the neighbouring table point with a narrow bracket, setup and hold share one
+       reference run, and the data edge moves with ``alter``, so each search runs inside one
+       ngspice process.
+     - ``doc/budget.md``. tgff_1 takes 526 transients at tt and 535 at ss in six processes for
+       each corner, and all characterisation took 10.3 CPU-minutes on 2 cores with tgff_1 and
+       5.0 without it.
+   * - 30
+     - A minimum pulse width taken at the bare capture boundary moves with the time step (91.50
+       to 91.57 ps at 1 ps and 91.91 to 91.98 ps at 10 ps on dfxtp_1), so whether the sign-off
+       finds the written width working is chance. One number cannot follow the clock slew
+       either, while the kit writes 0.17, 0.83 and 2.5 ns for 0.01, 0.5 and 1.5 ns slews.
+     - medium
+     - The width is taken where clock-to-Q is pushed out by 10 %, as for setup and hold, and
+       written as a table over clock slew for the high and the low pulse.
+     - ``signoff`` arcs on tgff_1 at tt and ss, which simulates each pulse width again at one
+       grid point and requires the cell to work at the written width and to be disturbed 30 %
+       short of it. All 177 arcs items passed in the whole run of 1984352.
+   * - 31
+     - tgff_1's setup and hold tables have their points at 0.01, 0.15 and 1.5 ns of clock and
+       data slew. At 0.5 ns of both, between the points, the typical table reads 19.8 ps for
+       the setup of a rising D, while the kit comparison's own bisection at that very point
+       gives 38.9 ps, and a scratch sweep of the data edge in 4 ps steps on the extracted
+       netlist (not kept) put the 10 % push-out between 36 and 40 ps. The table is optimistic there by about 19 ps.
+       The hold of a rising D reads 75.4 ps against 50.3 ps, which is pessimistic.
+     - medium
+     - Not fixed. Five points on each slew, as the delay tables have, would take about 2.8
+       times the setup and hold runs, some 9 more CPU-minutes for each flop at tt and ss, and
+       the three flops of release 2 would then pass the 40 CPU-minute budget of row 29. The
+       datasheet says that its setup and hold are interpolated across a wide span and points
+       to ``doc/compare.md``, which gives the figures simulated at that point.
+     - ``doc/compare.md`` and ``doc/cells/tgff_1.md``, from the same extracted netlist.

@@ -34,12 +34,15 @@ runs `make test`, prints the pending list and ends with a line `N passed, N fail
 | maj3_1 | X = majority of A, B and C (the voter) | 7 | sky130_fd_sc_hd__maj3_1 |
 | celem2k_1 | two-input C-element with weak keeper, Y = A when A = B, held otherwise | 7 | none |
 | buf_2 | X = A, with twice inv_1's output widths | 4 | sky130_fd_sc_hd__buf_2 |
+| tgff_1 | D flip-flop on the rising edge of CLK, transmission-gate master and slave latches, Q = IQ | 14 | sky130_fd_sc_hd__dfxtp_1 |
 | conb_1 | HI = 1 and LO = 0, each driven through a transistor of a cross-coupled pair | 3 | sky130_fd_sc_hd__conb_1 |
 | tap_1 | n-well tap to VPWR and substrate tap to VGND, also the end cap | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | fill_1, fill_2 | rails and wells only | 1, 2 | sky130_fd_sc_hd__fill_1, fill_2 |
 
 Logic cells carry no taps. Their ports are the signals, then VPWR, VGND, VPB (on the n-well) and
-VNB (on the p-well). The template, with every value and its reason, is described in
+VNB (on the p-well). tgff_1 buffers its own clock, so CLK drives one gate pair, and its latch
+nodes keep their schematic names (m and mb in the master, sb and s in the slave) through
+extraction. It is one site over its budget of 13, for the reason that `signoff/pending` gives. The template, with every value and its reason, is described in
 `doc/template.md`.
 
 The logic cells are characterised at the typical corner (`liberty/tilqa_tt_025C_1v80.lib`,
@@ -139,7 +142,7 @@ pictures, 600 pixels wide, and the sign-off's rebuilt check compares it with a f
 
 ## Datasheets
 
-Each release-1 cell has a datasheet, `doc/cells/CELL.md`, with a picture of its layout beside it
+Each drawn cell has a datasheet, `doc/cells/CELL.md`, with a picture of its layout beside it
 (`doc/cells/CELL.png`). The sheet gives the cell's function, its pins with their direction and
 `USE` from the committed LEF and their input capacitance at tt, and its width in sites and its
 area beside the kit cell's. For a logic cell it then gives, at tt and ss, the delay, output slew
@@ -153,6 +156,7 @@ cell's figure from the kit's own Liberty at the same corner.
 | size | the LEF SIZE, in sites of the width that `lef/tilqa12t.lef` gives, and the kit cell's area from the kit's LEF |
 | delay, slew, energy | `cell_rise` or `cell_fall`, the matching transition table, and the `rise_power` or `fall_power` of the same related pin and condition, interpolated bilinearly |
 | leakage | the Liberty `cell_leakage_power`, or the mean of the `leakage_power` groups where a cell has none, as the sheet states |
+| clock-to-Q, setup, hold, pulse width (flops) | the `rising_edge` tables of the output, the `setup_rising` and `hold_rising` constraint tables of the data pin and the `min_pulse_width` tables of the clock, interpolated over clock slew and load or over clock slew and data slew |
 
 The project's figures come from `liberty/tilqa_tt_025C_1v80.lib` and
 `liberty/tilqa_ss_100C_1v60.lib`, which the characteriser wrote, and the kit's from
@@ -161,7 +165,9 @@ at one point, the middle of the kit cell's first `cell_rise` table at tt, which 
 of `doc/compare.md`. celem2k_1 has no counterpart and is read at the point of
 sky130_fd_sc_hd__inv_1. A point outside a table is an error, never an extrapolation. Where more
 than one arc reaches an output edge, the slowest arc at the point is given and named. conb_1 has
-no input, so only its leakage is given. tap_1, fill_1 and fill_2 have no Liberty, and their
+no input, so only its leakage is given. A flip-flop's clock-to-Q is read at the middle of the
+kit flop's `cell_rise` table, and its setup, hold and pulse widths at the middle of the kit flop's
+setup table (0.5 ns of clock and data slew). tap_1, fill_1 and fill_2 have no Liberty, and their
 sheets say so.
 
 The kit's internal power tables grow with the load by about half of C·VDD² on a rising output and
@@ -425,5 +431,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/tilqa.test` | the `tilqa` command's options and errors, two tap cells with and without `--tap`, a template in another folder, nested figures read back as JSON, and the report against its inputs |
 | `tests/wellports.test` | Magic's own extraction of the fill cells and inv_1, with VPB on the n-well and VNB on the substrate, and extraction files that must fail |
 | `tests/block.test` | the block generator's cell counts (read back by Yosys), its clock and input delays in the constraints, its function simulated in Icarus Verilog over every input of a small block with `y` one clock later, a cell or pin the library lacks, a missing or garbled LEF, the GDS merge of two placed cells and of one whose GDS is missing, and the tap spacing measure at the pitch, one grid step past it and with unequal rows in both orders |
-| `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
+| `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, a flop's constraint and pulse tables read over clock and data slew, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
+| `tests/seq.test` | the flop lines of the arc description, the largest pick of pulse widths and capacitances in both orders, clock, setup, hold and pulse results that are missing, garbled or unsettled, the bisection on an RC network with a bracket that holds no boundary and one that must widen, a flop whose Q is tied, the `ff` group and the Verilog timing checks, and tgff_1's setup against a 1 ps sweep of the data edge in a separate deck |
+| `tests/kitchar.test` | the kit flop page's bounds at and just past each limit, in both orders, and the kit's tables read at their own points |
