@@ -170,3 +170,47 @@ is its CPU time. A 20 ps step took 19.8 s instead of 33.5 s at tt and moved the 
 to 0.0004 of the supply, and the bench keeps 10 ps so that the short coupling spikes on Q are
 resolved. The flip-flop deck of the comparison takes about 45 s of one core, most of it in the
 56 transient runs of the four setup and hold searches, and it runs beside the four pair decks.
+
+## tgff_1 and the sequential characterisation
+
+tgff_1 brought a sixth characterised cell, the flop benches at every process corner, two planted
+flaws, the flop datasheet and the sequential tests. The figures below were measured on fresh
+clones of commit a4b547e with an empty HOME. The 2-core runs were pinned with `taskset -c 0,1`
+and the others with `taskset -c 2-7`, so `nproc` gave 6, and each pair ran at the same time on
+its own cores.
+
+| step | command | budget (CPU-min) | CPU-min, 6 cores | wall, 6 cores | CPU-min, 2 cores | wall, 2 cores |
+|---|---|---|---|---|---|---|
+| characterisation, 6 cells at tt and ss | `make characterise` | 40 | 7.87 | 85.6 s | 7.66 | 236 s |
+| CI, all of it | `HOME= bash .ci/run` | 89 | 30.9 | 756 s | 29.4 | 1078 s |
+
+The sequential characteriser writes five decks for tgff_1 at each corner (clock-to-Q, setup and
+hold at each of three clock slews, pulse widths) besides its leakage deck. On the schematic
+netlist they ran 526 transients at tt and 535 at ss, and the whole characterisation took 10.3
+CPU-minutes on 2 cores with tgff_1 and 5.0 without it, so tgff_1 costs 3 to 5 CPU-minutes of the
+40.
+
+In the working tree on 8 cores, the whole `signoff run signoff/tilqa.toml` took 12.8
+CPU-minutes and 267 s, of which the spec check took 196 s and the faults check 69 s. Its budget
+is 28. The spec check runs the tgff_1 corner command twice, once for each sign-off corner, at
+about 2.6 CPU-minutes a call, and the faults check runs the logic check and the flop deck again
+on the copy with D and CLK swapped. The unit tests, now 890 cases, took 4.59 CPU-minutes and
+276 s in the same tree while the sign-off ran beside them, past their share of 3 CPU-minutes
+with Tilqa's checks. Each file was then timed alone in the 6-core clone, one after another,
+and these took the most:
+
+| test file | CPU-s | wall | what it simulates |
+|---|---|---|---|
+| `tests/seq.test` | 62 | 62 s | the setup sweep of tgff_1 in 1 ps steps, the searches on an RC network |
+| `tests/compare.test` | 53 | 53 s | the flip-flop deck of the comparison and a plain clock-to-Q deck |
+| `tests/pins.test` | 50 | 50 s | Magic, for the pins check's cases |
+| `tests/flop.test` | 34 | 30 s | the flop pattern on tgff_1 and on a copy with D and CLK swapped |
+| `tests/draw.test` | 19 | 19 s | cells drawn in three environments |
+| `tests/datasheet.test` | 16 | 16 s | two drawings of inv_1 in KLayout |
+
+All 18 files took 4.9 CPU-minutes. The three files of this release (seq, flop and the flip-flop
+part of compare) add about 2.5 of them, each a second simulation that backs a figure of the
+characteriser or of a bench. The unit tests' share stays over budget until their method
+changes, for example by sharing one run of each flop deck between the tests that read it.
+
+On 2 cores CI now takes 18 minutes of its 60.
