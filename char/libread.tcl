@@ -260,13 +260,9 @@ proc libread::index {library offset what text} {
     return $values
 }
 
-# Read a two-dimensional table over input slew (ns) and load (pF)
-proc libread::table {library group what} {
-    variable slew_variables
-    variable load_variables
+# Find the template group that a table names in the library header
+proc libread::template {library group what} {
     lassign $group arguments body offset
-
-    # The template names what each index means
     set template [lindex $arguments 0]
     set definition ""
     foreach kind {lu_table_template power_lut_template} {
@@ -279,6 +275,17 @@ proc libread::table {library group what} {
     if {$definition eq ""} {
         fail $library $offset "$what uses the template '$template', which the library does not define"
     }
+    return $definition
+}
+
+# Read a two-dimensional table over input slew (ns) and load (pF)
+proc libread::table {library group what} {
+    variable slew_variables
+    variable load_variables
+    lassign $group arguments body offset
+
+    # The template names what each index means
+    set definition [template $library $group $what]
     set first [attribute $definition variable_1]
     set second [attribute $definition variable_2]
     if {$first ni $slew_variables || $second ni $load_variables} {
@@ -360,17 +367,7 @@ proc libread::lookup {library group what point} {
 
     # Read the template's variables
     set template [lindex $arguments 0]
-    set definition ""
-    foreach kind {lu_table_template power_lut_template} {
-        foreach candidate [groups [dict get $library header] $kind] {
-            if {[lindex $candidate 0 0] eq $template} {
-                set definition [lindex $candidate 1]
-            }
-        }
-    }
-    if {$definition eq ""} {
-        fail $library $offset "$what uses the template '$template', which the library does not define"
-    }
+    set definition [template $library $group $what]
     set axes {}
     foreach name {variable_1 variable_2} {
         set variable [attribute $definition $name]
