@@ -99,16 +99,7 @@ proc compare::index {table name} {
 
 # Find the mid point of a kit cell's first cell_rise table: input slew in ns, load in pF
 proc compare::midpoint {text cell} {
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        error "the kit Liberty has no cell $cell"
-    }
-
-    # Stop at the next cell, so that a cell without a table never borrows one
-    set body [string range $text [expr {$start + 1}] end]
-    if {[regexp -indices {\mcell\s*\(} $body span]} {
-        set body [string range $body 0 [lindex $span 0]]
-    }
+    set body [cell_body $text $cell]
     if {![regexp {cell_rise\s*\([^)]*\)\s*\{([^\}]*)\}} $body -> table]} {
         error "the kit cell $cell has no cell_rise table"
     }
@@ -549,7 +540,7 @@ proc compare::flop_section {flop notes} {
     return $lines
 }
 
-# Cut a kit cell's text from the Liberty, up to the next cell
+# Cut a kit cell's text from the Liberty, up to the next cell, so that a cell without a table never borrows one
 proc compare::cell_body {text cell} {
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
