@@ -556,22 +556,28 @@ proc seq::constraint_deck {description corner models netlist ports clock_slew da
     return [join $lines \n]\n
 }
 
-# Read a setup and hold deck: one row of values for each search, over data slew, in ns
-proc seq::constraint_row {cell output count} {
+# Read a search deck's results by name and table index, in s
+proc seq::search_results {cell output names count} {
     check_capture $cell $output
     set result [dict create]
     foreach line [split $output \n] {
-        if {![regexp {^char: search (\S+) (\S+) (.*)$} $line -> name j fields]} {
+        if {![regexp {^char: search (\S+) (\S+) (.*)$} $line -> name index fields]} {
             continue
         }
-        if {$name ni {setup_rise setup_fall hold_rise hold_fall} || ![string is integer -strict $j] || $j < 0 || $j >= $count} {
+        if {$name ni $names || ![string is integer -strict $index] || $index < 0 || $index >= $count} {
             error "$cell: search line '$line' is out of the table"
         }
-        if {[dict exists $result $name $j]} {
+        if {[dict exists $result $name $index]} {
             error "$cell: search line '$line' comes twice"
         }
-        dict set result $name $j [lindex [found $cell [regexp -all -inline {\S+} $fields]] 0]
+        dict set result $name $index [lindex [found $cell [regexp -all -inline {\S+} $fields]] 0]
     }
+    return $result
+}
+
+# Read a setup and hold deck: one row of values for each search, over data slew, in ns
+proc seq::constraint_row {cell output count} {
+    set result [search_results $cell $output {setup_rise setup_fall hold_rise hold_fall} $count]
     set row [dict create]
     foreach name {setup_rise setup_fall hold_rise hold_fall} {
         set values {}
@@ -685,20 +691,7 @@ proc seq::pulse_deck {description corner models netlist ports slews load} {
 
 # Read a pulse deck: the high and low pulse widths in ns over clock slew, the larger of the two output edges
 proc seq::pulse_row {cell output count} {
-    check_capture $cell $output
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^char: search (\S+) (\S+) (.*)$} $line -> name i fields]} {
-            continue
-        }
-        if {$name ni {high_rise high_fall low_fall low_rise} || ![string is integer -strict $i] || $i < 0 || $i >= $count} {
-            error "$cell: search line '$line' is out of the table"
-        }
-        if {[dict exists $result $name $i]} {
-            error "$cell: search line '$line' comes twice"
-        }
-        dict set result $name $i [lindex [found $cell [regexp -all -inline {\S+} $fields]] 0]
-    }
+    set result [search_results $cell $output {high_rise high_fall low_fall low_rise} $count]
     set widths [dict create high {} low {}]
     for {set i 0} {$i < $count} {incr i} {
         foreach kind {high low} {
