@@ -118,12 +118,12 @@ build/doc/cells/%.md build/doc/cells/%.png: build/gds/%.gds lef/%.lef lef/$(SITE
 
 datasheets: $(SHEETS) $(PICTURES)
 
-# Set each logic cell beside its kit cell in one bench
-compare: extracted
-	tclsh benches/compare.tcl
-
 # Characterise the kit's flop with the project's sequential code and set it beside the kit's Liberty
 KIT_FLOP := sky130_fd_sc_hd__dfxtp_1
+
+# Set each logic cell beside its kit cell in one bench, ending with the kit flop's page
+compare: extracted kitchar
+	tclsh benches/compare.tcl
 
 build/extracted/$(KIT_FLOP).spice: $(SIGNOFF_CONFIG)
 	@mkdir -p build/log

@@ -404,7 +404,7 @@ listed in one table at the top of the script, and a new cell needs only its row.
 tgff_1 is set beside sky130_fd_sc_hd__dfxtp_1 in a deck of its own, which times clock-to-Q,
 searches setup and hold by bisection, and takes the pin capacitances, the energy per cycle at two
 data activities and the leakage in every state. Its leakage operating points are steered by
-nodesets on each cell's storage nodes, which the script lists by name. When
+nodesets on each cell's storage nodes, which the script lists by name. `make compare` runs `make kitchar` first, and when
 `build/doc/kitchar.md` exists, the page ends with it as written, and otherwise the page says that
 the section was not written and the script prints a warning. It also warns, and the page says so,
 when tgff_1 has no LEF or its netlist in `build/extracted/` is the schematic netlist.
