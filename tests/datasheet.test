@@ -304,6 +304,32 @@ test datasheet-inv-compare {inv_1's sheet delays lie within 5 % of doc/compare.m
 
 # Pictures
 
+test datasheet-tgff-compare {tgff_1's clock-to-Q in its sheet lies within 3 % of doc/compare.md's ngspice run} -body {
+    set channel [open doc/compare.md]
+    set page [read $channel]
+    close $channel
+    set section [string range $page [string first "## tgff_1 beside" $page] end]
+    if {![regexp -line {^\| clock-to-Q, pin capacitance, energy \| ([0-9.]+) \| [0-9.]+ \| ([0-9.]+) \|} $section -> slew load]} {
+        error "doc/compare.md gives no clock-to-Q point for tgff_1"
+    }
+    foreach {edge label} {rise rising fall falling} {
+        if {![regexp -line "^\\| clock-to-Q, $label Q \\(ps\\) \\| (\[0-9.\]+) \\|" $section -> bench($edge)]} {
+            error "doc/compare.md gives no $label clock-to-Q for tgff_1"
+        }
+    }
+    set entry [sheet::entry tgff_1 . $kit_libraries $libraries]
+    set rise [expr {[dict get $entry figures tt ours flop rise delay] * 1e3}]
+    set fall [expr {[dict get $entry figures tt ours flop fall delay] * 1e3}]
+    puts "datasheet: tgff_1 at $slew ns, $load pF: sheet rise [format %.1f $rise] fall [format %.1f $fall] ps, bench rise $bench(rise) fall $bench(fall) ps"
+
+    # The point lies near the tables' own 0.15 ns and 8 fF, and the two Q edges differ by about 10 %,
+    # so a swapped edge or a factor of 2 cannot pass.
+    list [expr {abs([dict get $entry slew] / $slew - 1) < 1e-5 && abs([dict get $entry load] / $load - 1) < 1e-5}] \
+        [expr {abs($rise / $bench(rise) - 1) < 0.03}] \
+        [expr {abs($fall / $bench(fall) - 1) < 0.03}] \
+        [expr {abs($bench(rise) / $bench(fall) - 1) > 0.06}]
+} -result {1 1 1 1}
+
 test datasheet-png-repeat {two drawings of inv_1 are byte for byte the same} -body {
     if {![file readable build/gds/inv_1.gds]} {
         error "no build/gds/inv_1.gds: run make views first"

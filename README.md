@@ -431,7 +431,7 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/tilqa.test` | the `tilqa` command's options and errors, two tap cells with and without `--tap`, a template in another folder, nested figures read back as JSON, and the report against its inputs |
 | `tests/wellports.test` | Magic's own extraction of the fill cells and inv_1, with VPB on the n-well and VNB on the substrate, and extraction files that must fail |
 | `tests/block.test` | the block generator's cell counts (read back by Yosys), its clock and input delays in the constraints, its function simulated in Icarus Verilog over every input of a small block with `y` one clock later, a cell or pin the library lacks, a missing or garbled LEF, the GDS merge of two placed cells and of one whose GDS is missing, and the tap spacing measure at the pitch, one grid step past it and with unequal rows in both orders |
-| `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, a flop's constraint and pulse tables read over clock and data slew, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
+| `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, a flop's constraint and pulse tables read over clock and data slew, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays and tgff_1's clock-to-Q against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
 | `tests/seq.test` | the flop lines of the arc description, the largest pick of pulse widths and capacitances in both orders, clock, setup, hold and pulse results that are missing, garbled or unsettled, the bisection on an RC network with a bracket that holds no boundary and one that must widen, a flop whose Q is tied, the `ff` group and the Verilog timing checks, and tgff_1's setup against a 1 ps sweep of the data edge in a separate deck |
 | `tests/kitchar.test` | the kit flop page's bounds at and just past each limit, in both orders, and the kit's tables read at their own points |

@@ -19,4 +19,6 @@ Inputs for `tests/datasheet.test`. Every table in `cases.lib` runs over input sl
 
 A missing Liberty file (`nokit.lib`), a cell missing from `cases.lib`, a function that differs from the arc description, pins that differ between LEF and Liberty, a missing GDS and a GDS without the named cell are built in the test itself, so they have no files here.
 
+The tgff_1 case compares its sheet's clock-to-Q with the flip-flop section of `doc/compare.md` within 3 %, where the two Q edges differ by about 10 %.
+
 The inv_1 case compares the sheet's delays with the bench figures of `doc/compare.md` at the same point, within 5 %. The project's tables have their points at 0.04 and 0.15 ns and at 8 and 30 fF around that point, and a quadratic reading through the neighbouring points moves the bilinear one by up to 3.6 %. inv_1's rising and falling delays differ by about 35 %, so a swap or a factor of 2 fails.
