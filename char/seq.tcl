@@ -456,6 +456,18 @@ proc seq::constraint_timing {clock_slew data_slew} {
     return [dict create clock_ramp $clock_ramp data_ramp $data_ramp range $range spacing $spacing largest $largest]
 }
 
+# Name what a search deck reads of the cell and the corner: flop, idle, active, cell, output, vdd,
+# node, half, band, clock and data
+proc seq::search_names {description corner} {
+    set flop [flop $description]
+    lassign [clock_levels $flop] idle active
+    set output [lindex [dict get $description outputs] 0]
+    set vdd [dict get $corner vdd]
+    return [dict create flop $flop idle $idle active $active cell [dict get $description cell] output $output \
+        vdd $vdd node "v([deck::net $output])" half [expr {$vdd * $deck::output_threshold / 100.0}] \
+        band $deck::logic_band clock [dict get $flop clock] data [dict get $flop data]]
+}
+
 # Write the setup and hold deck of one clock slew over every data slew
 # Each output edge has its own run: the cell starts holding the old value with data at it, data arrives
 # one spacing before the active clock edge at 1.5 spacings and leaves after the run when far from it.
@@ -464,16 +476,8 @@ proc seq::constraint_deck {description corner models netlist ports clock_slew da
     variable push_out
     variable seed_floor
     variable seed_share
-    set flop [flop $description]
-    lassign [clock_levels $flop] idle active
-    set cell [dict get $description cell]
-    set output [lindex [dict get $description outputs] 0]
-    set vdd [dict get $corner vdd]
-    set node "v([deck::net $output])"
-    set half [expr {$vdd * $deck::output_threshold / 100.0}]
-    set band $deck::logic_band
-    set clock [dict get $flop clock]
-    set data [dict get $flop data]
+    set names [search_names $description $corner]
+    dict with names {}
 
     lassign [state_lines $description] params nodesets
     set lines [deck::head "$cell setup and hold at [dict get $corner name], clock slew $clock_slew ns" $models $netlist $corner $description $ports $params]
@@ -601,16 +605,8 @@ proc seq::pulse_deck {description corner models netlist ports slews load} {
     variable seed_share
     variable clearance
     variable rail_time
-    set flop [flop $description]
-    lassign [clock_levels $flop] idle active
-    set cell [dict get $description cell]
-    set output [lindex [dict get $description outputs] 0]
-    set vdd [dict get $corner vdd]
-    set node "v([deck::net $output])"
-    set half [expr {$vdd * $deck::output_threshold / 100.0}]
-    set band $deck::logic_band
-    set clock [dict get $flop clock]
-    set data [dict get $flop data]
+    set names [search_names $description $corner]
+    dict with names {}
     set source v_[string tolower $clock]
 
     lassign [state_lines $description] params nodesets
