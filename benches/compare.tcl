@@ -235,6 +235,17 @@ proc compare::mean_leakage {powers} {
     return [expr {$total / [llength $powers]}]
 }
 
+# Write a pair's title, models, netlists, temperature and parameters
+proc compare::head {pair corner models params} {
+    variable sides
+    set lines [list "* [dict get $pair ours cell] beside [dict get $pair kit cell] at [dict get $corner name]" {*}$models]
+    foreach side $sides {
+        lappend lines ".include [file normalize [dict get $pair $side netlist]]"
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param [join $params]"
+    return $lines
+}
+
 # Write the deck that runs both cells of a pair side by side
 proc compare::deck {pair corner models} {
     variable sides
@@ -253,11 +264,7 @@ proc compare::deck {pair corner models} {
     foreach input $inputs {
         lappend params lv_[string tolower $input]=0
     }
-    set lines [list "* [dict get $pair ours cell] beside [dict get $pair kit cell] at [dict get $corner name]" {*}$models]
-    foreach side $sides {
-        lappend lines ".include [file normalize [dict get $pair $side netlist]]"
-    }
-    lappend lines ".temp [dict get $corner temp]" ".param [join $params]"
+    set lines [head $pair $corner $models $params]
 
     # Give each cell its own supply and input sources, so that each side's charge is its own
     foreach side $sides {
@@ -732,11 +739,7 @@ proc compare::flop_deck {pair corner models} {
 
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
-    set lines [list "* [dict get $pair ours cell] beside [dict get $pair kit cell] at [dict get $corner name]" {*}$models]
-    foreach side $sides {
-        lappend lines ".include [file normalize [dict get $pair $side netlist]]"
-    }
-    lappend lines ".temp [dict get $corner temp]" ".param ns_master=0 ns_slave=0"
+    set lines [head $pair $corner $models {ns_master=0 ns_slave=0}]
 
     # Give each cell its own supply and sources, so that each side's charge is its own
     foreach side $sides {
