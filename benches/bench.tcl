@@ -1,6 +1,7 @@
 # Corner bench helpers
 
 source [file join [file dirname [file normalize [info script]]] .. char kit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char deck.tcl]
 
 namespace eval bench {
     variable processes {tt ss ff sf fs}
@@ -148,17 +149,7 @@ proc bench::crossing {rows column level from to direction} {
 
 # Check a cell's leading ports in a netlist
 proc bench::check_ports {path cell ports} {
-    if {![file readable $path]} {
-        error "cannot read the netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> found]} {
-        error "the netlist $path has no subcircuit $cell"
-    }
-    set found [string toupper [regexp -all -inline {\S+} $found]]
+    set found [string toupper [deck::ports $path $cell]]
     if {[lrange $found 0 [expr {[llength $ports] - 1}]] ne $ports} {
         error "$cell in $path has ports '$found', expected $ports"
     }

@@ -278,7 +278,7 @@ proc run_command {netlist} {
 
 test corners-command-no-netlist {the command fails without a netlist} -body {
     run_command [file join $scratch none.spice]
-} -match glob -result {1 {corners: cannot read the netlist*}}
+} -match glob -result {1 {corners: celem2k_1: cannot read the netlist*}}
 
 test corners-command-bad-model {the command fails on a model the kit lacks} -body {
     set path [file join $scratch broken.spice]

@@ -266,7 +266,7 @@ proc netlist {name text} {
 
 test flop-command-no-netlist {the command fails without a netlist} -body {
     run_command [file join $scratch none.spice]
-} -match glob -result {1 {corners: cannot read the netlist*}}
+} -match glob -result {1 {corners: tgff_1: cannot read the netlist*}}
 
 test flop-command-ports {the command fails on a cell whose ports are out of order} -body {
     run_command [netlist ports.spice ".subckt tgff_1 CLK D Q VPWR VGND VPB VNB\n.ends"]
