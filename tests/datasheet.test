@@ -168,6 +168,10 @@ test datasheet-flop-case-no-output {a flop with no output fails, naming the cell
     sheet::flop_timing $library [libread::cell $library case_flop] 0.2 0.002 {related 0.2 constrained 0.2}
 } -returnCodes error -match glob -result {*cases.lib: case_flop has 0 outputs, and a flop's sheet reads one}
 
+test datasheet-flop-gated-clock {a flop clocked on an expression rather than one pin fails, naming the cell} -body {
+    sheet::flop_timing $library [libread::cell $library case_flop_gated] 0.2 0.002 {related 0.2 constrained 0.2}
+} -returnCodes error -match glob -result {*cases.lib line *: case_flop_gated is clocked on '(CLK&EN)' with the next state 'D', which is not one rising clock pin and one data pin}
+
 test datasheet-flop-no-ff {an arc description with a flop fails against a cell without an ff group} -body {
     set description [dict create outputs Y functions {Y !A} state {} flop {node IQ inverse IQ_N clock CLK edge rise data D next D}]
     sheet::functions $library case_inv $description

@@ -673,4 +673,12 @@ library ("cases") {
             }
         }
     }
+    cell ("case_flop_gated") {
+        cell_leakage_power : 2.0000000000;
+        area : 4.0;
+        ff ("IQ","IQ_N") {
+            clocked_on : "(CLK&EN)";
+            next_state : "D";
+        }
+    }
 }

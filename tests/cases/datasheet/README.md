@@ -12,6 +12,7 @@ Inputs for `tests/datasheet.test`. Every table in `cases.lib` runs over input sl
 | `cases.lib` | `case_leak_mean` | no cell_leakage_power, so the mean of 1 and 4 nW, 2.5 nW |
 | `cases.lib` | `case_load_first` | fails: its tables use a template whose first variable is the load |
 | `cases.lib` | `case_flop` | setup over clock slew then data slew: 0.0275 ns at 0.3 and 0.15 ns, 0.08 ns with the two slews swapped; high pulse width 0.22 ns at a 0.3 ns clock slew, 0.4000001 ns refused; a pulse table with two rows of values fails, and so does one over `input_voltage` |
+| `cases.lib` | `case_flop_gated` | fails: its ff group is clocked on `(CLK&EN)`, which is not one clock pin |
 | `unclosed.lib` | `case_unclosed` | fails: the cell does not close before the next cell starts |
 | `picoseconds.lib` | | fails: time_unit is 1ps |
 | `off_grid.lef` | `wide_1` | fails: 1.385 um is one 5 nm grid step past three sites of 0.46 um (inv_1's own 1.38 um, at the limit, passes) |
