@@ -21,49 +21,6 @@ namespace eval kitchar {
     variable margin_ns 0.1
 }
 
-# Read one table of a kit timing group: index_1, index_2 when present, and rows of values
-proc kitchar::table {library group what} {
-    lassign $group arguments body offset
-    set indices {}
-    foreach name {index_1 index_2} {
-        set argument [libread::complex $body $name]
-        if {$argument ne ""} {
-            lappend indices [libread::index $library $offset "$name of $what" [lindex $argument 0]]
-        }
-    }
-    set rows {}
-    foreach row [libread::complex $body values] {
-        lappend rows [lmap field [split $row ,] {libread::number $library $offset $what $field}]
-    }
-    if {[llength $indices] == 0 || [llength $rows] != [expr {[llength $indices] == 2 ? [llength [lindex $indices 0]] : 1}]} {
-        libread::fail $library $offset "$what has [llength $rows] rows for its index"
-    }
-    return [dict create indices $indices values $rows]
-}
-
-# Read the kit cell's clock-to-output and constraint tables at one corner
-proc kitchar::kit_tables {path cell} {
-    set library [libread::load $path]
-    set body [dict get [libread::cell $library $cell] body]
-    set result [dict create]
-    foreach pin [libread::groups $body pin] {
-        foreach timing [libread::groups [lindex $pin 1] timing] {
-            set type [libread::attribute [lindex $timing 1] timing_type]
-            foreach {table key} {cell_rise rise cell_fall fall rise_constraint rise fall_constraint fall} {
-                foreach group [libread::groups [lindex $timing 1] $table] {
-                    dict set result $type $key [table $library $group "$table of $type in $cell"]
-                }
-            }
-        }
-    }
-    foreach type {rising_edge setup_rising hold_rising} {
-        if {![dict exists $result $type rise] || ![dict exists $result $type fall]} {
-            error "$path: $cell has no $type rise and fall tables"
-        }
-    }
-    return $result
-}
-
 # Look up a kit table at exactly one of its points
 proc kitchar::at {table first {second ""}} {
     set indices [dict get $table indices]
@@ -253,7 +210,7 @@ proc kitchar::main {arguments} {
     if {$corner eq ""} {
         error "[dict get $options limits] has no tt corner"
     }
-    set kit [kit_tables [file join $env(PDK_ROOT) $kit_library] $cell]
+    set kit [libread::timing_tables [file join $env(PDK_ROOT) $kit_library] $cell {rising_edge setup_rising hold_rising}]
 
     # Write the decks: clock to output, and setup and hold for each clock slew
     set description [arcs::load [file join [file dirname [info script]] $cell.arcs] $cell]

@@ -421,11 +421,73 @@ proc libread::lookup {library group what point} {
         return [expr {(1 - $v) * [lindex $row $j1] + $v * [lindex $row $j2]}]
     }
     lassign $axes first second
-    lassign [bracket [lindex $indices 0] [dict get $point $first] "$first of $what"] i1 i2 u
-    lassign [bracket [lindex $indices 1] [dict get $point $second] "$second of $what"] j1 j2 v
+    return [bilinear $indices $values [dict get $point $first] [dict get $point $second] "$first of $what" "$second of $what"]
+}
+
+# Interpolate rows of values over two indices bilinearly at a point
+proc libread::bilinear {indices values first second {first_name "index_1"} {second_name "index_2"}} {
+    lassign [bracket [lindex $indices 0] $first $first_name] i1 i2 u
+    lassign [bracket [lindex $indices 1] $second $second_name] j1 j2 v
     set a [lindex $values $i1 $j1]
     set b [lindex $values $i1 $j2]
     set c [lindex $values $i2 $j1]
     set d [lindex $values $i2 $j2]
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
+}
+
+# Read one table group as it stands: index_1, index_2 when present, and rows of values
+proc libread::grid {library group what} {
+    lassign $group arguments body offset
+    set indices {}
+    foreach name {index_1 index_2} {
+        set argument [complex $body $name]
+        if {$argument ne ""} {
+            lappend indices [index $library $offset "$name of $what" [lindex $argument 0]]
+        }
+    }
+    set rows {}
+    foreach row [complex $body values] {
+        lappend rows [lmap field [split $row ,] {number $library $offset $what $field}]
+    }
+    if {[llength $indices] == 0 || [llength $rows] != [expr {[llength $indices] == 2 ? [llength [lindex $indices 0]] : 1}]} {
+        fail $library $offset "$what has [llength $rows] rows for its index"
+    }
+    set width [llength [lindex $indices end]]
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            fail $library $offset "$what has a row of [llength $row] values for $width index points"
+        }
+    }
+    return [dict create indices $indices values $rows]
+}
+
+# Read a cell's timing tables of the given types, each with its rise and fall table and the pin it relates to
+proc libread::timing_tables {path cell types} {
+    set library [load $path]
+    set body [dict get [libread::cell $library $cell] body]
+    set result [dict create]
+    foreach pin [groups $body pin] {
+        foreach timing [groups [lindex $pin 1] timing] {
+            set type [attribute [lindex $timing 1] timing_type]
+            if {$type ni $types} {
+                continue
+            }
+            if {[dict exists $result $type]} {
+                fail $library [lindex $timing 2] "$cell has more than one $type group"
+            }
+            dict set result $type pin [lindex $pin 0 0]
+            dict set result $type related [attribute [lindex $timing 1] related_pin]
+            foreach {table key} {cell_rise rise cell_fall fall rise_constraint rise fall_constraint fall} {
+                foreach group [groups [lindex $timing 1] $table] {
+                    dict set result $type $key [grid $library $group "$table of $type in $cell"]
+                }
+            }
+        }
+    }
+    foreach type $types {
+        if {![dict exists $result $type rise] || ![dict exists $result $type fall]} {
+            error "$path: $cell has no $type rise and fall tables"
+        }
+    }
+    return $result
 }

@@ -399,9 +399,12 @@ proc seq::found {cell fields} {
 }
 
 # Give the step count that narrows a bracket to the resolution
-proc seq::step_count {width} {
+proc seq::step_count {width {finest ""}} {
     variable resolution
-    return [expr {max(1, int(ceil(log($width / $resolution) / log(2))))}]
+    if {$finest eq ""} {
+        set finest $resolution
+    }
+    return [expr {max(1, int(ceil(log($width / $finest) / log(2))))}]
 }
 
 # Write a clock waveform from edges: each {time-of-50% level}, with one ramp
@@ -468,19 +471,108 @@ proc seq::search_names {description corner} {
         band $deck::logic_band clock [dict get $flop clock] data [dict get $flop data]]
 }
 
-# Write the setup and hold deck of one clock slew over every data slew
-# Each output edge has its own run: the cell starts holding the old value with data at it, data arrives
-# one spacing before the active clock edge at 1.5 spacings and leaves after the run when far from it.
-# Setup moves the arriving edge towards the clock and hold moves the leaving one.
-proc seq::constraint_deck {description corner models netlist ports clock_slew data_slews load} {
+# Give the geometry of one setup and hold point: its timing, the clock edge, the end of the run, the clock wave,
+# the transient line and the far places of both data edges
+proc seq::constraint_point {names clock_slew data_slew} {
+    set timing [constraint_timing $clock_slew $data_slew]
+    dict with timing {}
+    set g $spacing
+    set edge [expr {1.5 * $g}]
+    set end [expr {2.9 * $g}]
+    dict set timing data_slew $data_slew
+    dict set timing edge $edge
+    dict set timing end $end
+    dict set timing wave [clock_wave [dict get $names idle] $clock_ramp [dict get $names vdd] \
+        [list [list $edge [dict get $names active]] [list [expr {$edge + $g}] [dict get $names idle]]]]
+    dict set timing tran [format "tran %.6g %.9g 0 %.6g" $largest [expr {$end + 10 * $largest}] $largest]
+    dict set timing arrive_far [expr {$edge - $g - $data_ramp / 2}]
+    dict set timing leave_far [expr {$end + $g}]
+    return $timing
+}
+
+# Give the output checks of a run that moves the output to the stored value: at its start, then at its end
+proc seq::output_checks {names rising} {
+    set band [dict get $names band]
+    set vdd [dict get $names vdd]
+    set low [format "lt %g" [expr {$band * $vdd}]]
+    set high [format "gt %g" [expr {(1 - $band) * $vdd}]]
+    return [expr {$rising ? [list $low $high] : [list $high $low]}]
+}
+
+# Start one point and data edge: set the old state, place both data edges far from the clock and run the
+# reference; the lines that follow run only when the reference captured
+proc seq::constraint_start {description names point polarity index} {
+    dict with names {}
+    set rising [output_level $description $polarity]
+    set to [expr {$polarity ? $vdd : -$vdd}]
+    set data_ramp [dict get $point data_ramp]
+    set edge [dict get $point edge]
+    set lines [list "* data slew [dict get $point data_slew] ns, data to $polarity"]
+    lappend lines {*}[state_set $description [dict create $clock $idle $data [expr {1 - $polarity}]] [expr {1 - $polarity}] $vdd]
+    lappend lines "reset" "save $node"
+    lappend lines "alter @v_[string tolower $clock]\[pwl\] = \[ [dict get $point wave] \]"
+    lappend lines "alter v_base dc=[expr {(1 - $polarity) * $vdd}]"
+    lappend lines "alter @v_arrive\[pwl\] = \[ 0 0 [format %.9g $data_ramp] $to \]"
+    lappend lines "alter @v_leave\[pwl\] = \[ 0 0 [format %.9g $data_ramp] [expr {-$to}] \]"
+    lappend lines [format "alter v_arrive td=%.9g" [dict get $point arrive_far]] [format "alter v_leave td=%.9g" [dict get $point leave_far]]
+
+    # Reference run, with both data edges far from the clock
+    lassign [output_checks $names $rising] start_check end_check
+    lappend lines [dict get $point tran]
+    lappend lines [format "meas tran qa find %s at=%.9g" $node [expr {$edge - [dict get $point clock_ramp]}]]
+    lappend lines [format "meas tran qb find %s at=%.9g" $node [dict get $point end]]
+    lappend lines "let t = (qa $start_check) and (qb $end_check)"
+    lappend lines "if t"
+    lappend lines [format "meas tran qr when %s=%g %s=1 td=%.9g" $node $half [expr {$rising ? "rise" : "fall"}] $edge]
+    lappend lines [format {let t = qr - %.9g} $edge] {set reference = "$&t"} "destroy all"
+    lappend lines "echo \"char: reference $index $polarity \$reference\""
+    return $lines
+}
+
+# Close one point and data edge, naming a reference run in which the flop never captured
+proc seq::constraint_close {index polarity} {
+    return [list "else" "echo \"char: never 0 $index $polarity \$&qb\"" "end" "destroy all"]
+}
+
+# Write the trial of one search at a point: the data edge moved to x from the clock edge, then ok set
+# when the output has crossed by the pushed-out reference and is at its new rail at the end
+# Setup moves the arriving edge towards the clock and hold moves the leaving one; larger values pass.
+proc seq::constraint_trial {description names point polarity kind} {
     variable push_out
-    variable seed_floor
-    variable seed_share
+    dict with names {}
+    set rising [output_level $description $polarity]
+    lassign [output_checks $names $rising] - end_check
+    set edge [dict get $point edge]
+    set source [expr {$kind eq "setup" ? "arrive" : "leave"}]
+    set sign [expr {$kind eq "setup" ? -1 : 1}]
+    set trial [list [format {let t = %.9g + %d * ($x)} [expr {$edge - [dict get $point data_ramp] / 2}] $sign] "alter v_$source td=\$&t" [dict get $point tran]]
+    lappend trial [format {let limit = %.9g + %g * ($reference)} $edge [expr {1 + $push_out}]]
+    lappend trial "meas tran qa find $node at=\$&limit"
+    lappend trial [format "meas tran qb find %s at=%.9g" $node [dict get $point end]]
+    lappend trial [format "let ok = (qa %s %g) and (qb %s)" [expr {$rising ? "gt" : "lt"}] $half $end_check]
+    return $trial
+}
+
+# Give the line that puts a search's data edge back far from the clock
+proc seq::constraint_far {point kind} {
+    set source [expr {$kind eq "setup" ? "arrive" : "leave"}]
+    return [format "alter v_%s td=%.9g" $source [dict get $point ${source}_far]]
+}
+
+# Name a search by its kind and the edge of data or output that it moves
+proc seq::search_name {kind polarity} {
+    if {$kind eq "setup"} {
+        return [expr {$polarity ? "setup_rise" : "setup_fall"}]
+    }
+    return [expr {$polarity ? "hold_fall" : "hold_rise"}]
+}
+
+# Write the head of a setup and hold deck: the cell, its clock, the data source of two moving edges and the load
+proc seq::constraint_head {description corner models netlist ports title load} {
     set names [search_names $description $corner]
     dict with names {}
-
     lassign [state_lines $description] params nodesets
-    set lines [deck::head "$cell setup and hold at [dict get $corner name], clock slew $clock_slew ns" $models $netlist $corner $description $ports $params]
+    set lines [deck::head $title $models $netlist $corner $description $ports $params]
     lappend lines "v_[string tolower $clock] [deck::net $clock] 0 pwl(0 [expr {$idle * $vdd}] 1 [expr {$idle * $vdd}])"
     lappend lines "v_base [deck::net $data] d_1 0"
     lappend lines "v_arrive d_1 d_2 pwl(0 0 1e-10 $vdd) td=1e-9"
@@ -488,54 +580,37 @@ proc seq::constraint_deck {description corner models netlist ports clock_slew da
     lappend lines "c_[string tolower $output] [deck::net $output] 0 [format %.6g [expr {$load * 1e-12}]]"
     lappend lines {*}$nodesets
     lappend lines ".control" "set num_threads=1"
+    return $lines
+}
+
+# Write the setup and hold deck of one clock slew over every data slew, for the kinds asked
+# Each output edge has its own run: the cell starts holding the old value with data at it, data arrives
+# one spacing before the active clock edge at 1.5 spacings and leaves after the run when far from it.
+proc seq::constraint_deck {description corner models netlist ports clock_slew data_slews load {kinds {setup hold}}} {
+    variable seed_floor
+    variable seed_share
+    foreach kind $kinds {
+        if {$kind ni {setup hold}} {
+            error "there is no constraint search of kind '$kind'"
+        }
+    }
+    set names [search_names $description $corner]
+    set lines [constraint_head $description $corner $models $netlist $ports \
+        "[dict get $names cell] [join $kinds { and }] at [dict get $corner name], clock slew $clock_slew ns" $load]
 
     set previous ""
     for {set j 0} {$j < [llength $data_slews]} {incr j} {
-        set data_slew [lindex $data_slews $j]
-        set timing [constraint_timing $clock_slew $data_slew]
-        dict with timing {}
-        set g $spacing
-        set edge [expr {1.5 * $g}]
-        set end [expr {2.9 * $g}]
-        set wave [clock_wave $idle $clock_ramp $vdd [list [list $edge $active] [list [expr {$edge + $g}] $idle]]]
-        set tran [format "tran %.6g %.9g 0 %.6g" $largest [expr {$end + 10 * $largest}] $largest]
-        set arrive_far [expr {$edge - $g - $data_ramp / 2}]
-        set leave_far [expr {$end + $g}]
-
+        set point [constraint_point $names $clock_slew [lindex $data_slews $j]]
+        set data_ramp [dict get $point data_ramp]
+        set range [dict get $point range]
         foreach polarity {1 0} {
-            set rising [output_level $description $polarity]
-            set to [expr {$polarity ? $vdd : -$vdd}]
-            lappend lines "* data slew $data_slew ns, data to $polarity"
-            lappend lines {*}[state_set $description [dict create $clock $idle $data [expr {1 - $polarity}]] [expr {1 - $polarity}] $vdd]
-            lappend lines "reset" "save $node"
-            lappend lines "alter @v_[string tolower $clock]\[pwl\] = \[ $wave \]"
-            lappend lines "alter v_base dc=[expr {(1 - $polarity) * $vdd}]"
-            lappend lines "alter @v_arrive\[pwl\] = \[ 0 0 [format %.9g $data_ramp] $to \]"
-            lappend lines "alter @v_leave\[pwl\] = \[ 0 0 [format %.9g $data_ramp] [expr {-$to}] \]"
-            lappend lines [format "alter v_arrive td=%.9g" $arrive_far] [format "alter v_leave td=%.9g" $leave_far]
-
-            # Reference run, with both data edges far from the clock
-            set start_check [expr {$rising ? [format "lt %g" [expr {$band * $vdd}]] : [format "gt %g" [expr {(1 - $band) * $vdd}]]}]
-            set end_check [expr {$rising ? [format "gt %g" [expr {(1 - $band) * $vdd}]] : [format "lt %g" [expr {$band * $vdd}]]}]
-            set name [expr {$polarity ? "rise" : "fall"}]
-            lappend lines $tran
-            lappend lines [format "meas tran qa find %s at=%.9g" $node [expr {$edge - $clock_ramp}]]
-            lappend lines [format "meas tran qb find %s at=%.9g" $node $end]
-            lappend lines "let t = (qa $start_check) and (qb $end_check)"
-            lappend lines "if t"
-            lappend lines [format "meas tran qr when %s=%g %s=1 td=%.9g" $node $half [expr {$rising ? "rise" : "fall"}] $edge]
-            lappend lines [format {let t = qr - %.9g} $edge] {set reference = "$&t"} "destroy all"
-            lappend lines "echo \"char: reference $j $polarity \$reference\""
-
-            # Setup on the arriving edge, hold on the leaving one; larger values pass
-            set opposite [expr {$polarity ? "fall" : "rise"}]
-            foreach {kind source sign} {setup arrive -1 hold leave 1} {
-                set search_name [expr {$kind eq "setup" ? "setup_$name" : "hold_$opposite"}]
-                set trial [list [format {let t = %.9g + %d * ($x)} [expr {$edge - $data_ramp / 2}] $sign] "alter v_$source td=\$&t" $tran]
-                lappend trial [format {let limit = %.9g + %g * ($reference)} $edge [expr {1 + $push_out}]]
-                lappend trial "meas tran qa find $node at=\$&limit"
-                lappend trial [format "meas tran qb find %s at=%.9g" $node $end]
-                lappend trial [format "let ok = (qa %s %g) and (qb %s)" [expr {$rising ? "gt" : "lt"}] $half $end_check]
+            lappend lines {*}[constraint_start $description $names $point $polarity $j]
+            foreach kind {setup hold} {
+                if {$kind ni $kinds} {
+                    continue
+                }
+                set search_name [search_name $kind $polarity]
+                set trial [constraint_trial $description $names $point $polarity $kind]
                 if {$previous eq ""} {
                     set low [format %.9g [expr {-$range}]]
                     set high [format %.9g $range]
@@ -548,13 +623,11 @@ proc seq::constraint_deck {description corner models netlist ports clock_slew da
                 }
                 lappend lines {*}[search "$search_name $j" $low $high $count $trial]
                 lappend lines "set seed_$search_name = \"\$high\""
-                lappend lines [format "alter v_%s td=%.9g" $source [expr {$source eq "arrive" ? $arrive_far : $leave_far}]]
+                lappend lines [constraint_far $point $kind]
             }
-            lappend lines "else"
-            lappend lines "echo \"char: never 0 $j $polarity \$&qb\""
-            lappend lines "end" "destroy all"
+            lappend lines {*}[constraint_close $j $polarity]
         }
-        set previous $timing
+        set previous $point
     }
     lappend lines "echo \"$deck::last_line\"" ".endc" ".end"
     return [join $lines \n]\n

@@ -43,18 +43,18 @@ foreach {name ours kit middle expected} {
 # The kit's tables
 test kitchar-kit-tables {the kit's dfxtp_1 tables read at their own points} -body {
     puts "kitchar: reading the kit's typical Liberty"
-    set tables [kitchar::kit_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__dfxtp_1]
+    set tables [libread::timing_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__dfxtp_1 {rising_edge setup_rising hold_rising}]
     list [kitchar::at [dict get $tables setup_rising rise] 0.5 0.5] [kitchar::at [dict get $tables hold_rising fall] 1.5 0.01] \
         [kitchar::at [dict get $tables rising_edge rise] 0.01 0.0005]
 } -result {0.0837871 0.1409486 0.2692208}
 
 test kitchar-kit-point {a point that the kit's table lacks is an error} -body {
-    set tables [kitchar::kit_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__dfxtp_1]
+    set tables [libread::timing_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__dfxtp_1 {rising_edge setup_rising hold_rising}]
     kitchar::at [dict get $tables setup_rising rise] 0.15 0.5
 } -returnCodes error -result {the kit table has no point at 0.15 0.5}
 
 test kitchar-kit-missing {a kit cell without setup and hold tables is refused} -body {
-    kitchar::kit_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__inv_1
+    libread::timing_tables [file join $env(PDK_ROOT) $kitchar::kit_library] sky130_fd_sc_hd__inv_1 {rising_edge setup_rising hold_rising}
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1 has no rising_edge rise and fall tables}
 
 tcltest::cleanupTests
