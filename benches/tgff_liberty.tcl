@@ -257,9 +257,11 @@ proc between::main {arguments} {
     if {$liberty eq ""} {
         set liberty [file join liberty [kit::library_name $prefix $corner].lib]
     }
+    # Count the cores without OMP_NUM_THREADS, which signoff sets to 1 for the tools and nproc obeys;
+    # every ngspice process still runs one thread
     set jobs [dict get $options jobs]
     if {$jobs eq ""} {
-        set jobs [expr {[catch {exec nproc} found] ? 2 : $found}]
+        set jobs [expr {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} found] ? 2 : $found}]
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "--jobs takes a positive count"
