@@ -359,6 +359,7 @@ proc char::main {arguments} {
 
     # Read every deck's results
     set results [dict create]
+    set constraint_rows [dict create]
     foreach path $decks {
         set output [dict get $outcome $path]
         set entry [dict get $plan $path]
@@ -378,14 +379,22 @@ proc char::main {arguments} {
             dict set results $key flop clock [seq::clock_tables $description $corner $deck::slews \
                 [deck::cell_loads $description] [deck::results $output edge 10] [deck::results $output step 7]]
         } elseif {$kind eq "constraint"} {
-            dict set results $key flop constraint [dict get $entry index] \
-                [seq::constraint_row $cell $output [llength [seq::constraint_slews]]]
+            set table [dict get $entry table]
+            set count [llength [lindex [seq::constraint_index $table] 1]]
+            dict set constraint_rows $key $table [dict get $entry index] [seq::constraint_row $cell $output $count $table]
         } elseif {$kind eq "pulse"} {
-            dict set results $key flop pulse [seq::pulse_row $cell $output [llength [seq::constraint_slews]]]
+            dict set results $key flop pulse [seq::pulse_row $cell $output [llength [seq::pulse_slews]]]
         } else {
             set count [expr {2 + [llength [dict get $description outputs]]}]
             set rows [deck::results $output leak $count]
             dict set results $key leakage [leakage $description $corner [dict get $entry states] $rows]
+        }
+    }
+
+    # Gather the setup and hold tables of each flop from its decks
+    dict for {key tables} $constraint_rows {
+        dict for {table entries} $tables {
+            dict set results $key flop constraint $table [seq::constraint_table [lindex $key 1] $table $entries]
         }
     }
 
@@ -401,7 +410,7 @@ proc char::main {arguments} {
         set name [kit::library_name $prefix $corner]
         set path [file join $build liberty $name.lib]
         set channel [open $path w]
-        puts -nonewline $channel [liberty::library $name $corner $cells $deck::slews [seq::constraint_slews]]
+        puts -nonewline $channel [liberty::library $name $corner $cells $deck::slews [seq::pulse_slews]]
         close $channel
         puts "char: wrote $path"
     }
@@ -435,7 +444,8 @@ proc char::main {arguments} {
     }
 }
 
-# Write a flop's decks at one corner: clock to output, setup and hold for each clock slew, pulse width
+# Write a flop's decks at one corner: clock to output, setup and hold tables a deck for each clock slew,
+# pulse width
 proc char::flop_decks {build corner models entry} {
     set description [dict get $entry description]
     set cell [dict get $description cell]
@@ -443,18 +453,20 @@ proc char::flop_decks {build corner models entry} {
     set ports [dict get $entry ports]
     set loads [deck::cell_loads $description]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
-    set slews [seq::constraint_slews]
     set result {}
 
     set text [seq::clock_deck $description $corner $models $netlist $ports $deck::slews $loads]
     lappend result [write_deck $build $corner $cell clock $text] [dict create kind clock]
-    set index 0
-    foreach slew $slews {
-        set text [seq::constraint_deck $description $corner $models $netlist $ports $slew $slews $load]
-        lappend result [write_deck $build $corner $cell constraint_$index $text] [dict create kind constraint index $index]
-        incr index
+    foreach table {setup hold} {
+        lassign [seq::constraint_index $table] clock_slews data_slews
+        set index 0
+        foreach slew $clock_slews {
+            set text [seq::constraint_deck $description $corner $models $netlist $ports $slew $data_slews $load $table]
+            lappend result [write_deck $build $corner $cell ${table}_$index $text] [dict create kind constraint table $table index $index]
+            incr index
+        }
     }
-    set text [seq::pulse_deck $description $corner $models $netlist $ports $slews $load]
+    set text [seq::pulse_deck $description $corner $models $netlist $ports [seq::pulse_slews] $load]
     lappend result [write_deck $build $corner $cell pulse $text] [dict create kind pulse]
     return $result
 }

@@ -340,9 +340,12 @@ proc sheet::flop_timing {library cell slew load constraint} {
             dict set result ${kind}_$edge [one $library [lindex $groups 0] ${edge}_constraint "$kind of $name/$data" $constraint]
         }
     }
-    set table [lindex [libread::groups [lindex $groups 0 1] rise_constraint] 0]
-    dict set result points [libread::index $library [lindex $table 2] "index_1 of the hold of $name/$data" \
-        [lindex [libread::complex [lindex $table 1] index_1] 0]]
+    foreach {kind index} {setup index_2 hold index_1} {
+        set groups [typed $library $cell $data ${kind}_rising]
+        set table [lindex [libread::groups [lindex $groups 0 1] rise_constraint] 0]
+        dict set result ${kind}_points [libread::index $library [lindex $table 2] "$index of the $kind of $name/$data" \
+            [lindex [libread::complex [lindex $table 1] $index] 0]]
+    }
     set groups [typed $library $cell $clock min_pulse_width]
     if {[llength $groups] != 1} {
         error "[dict get $library path]: $name/$clock has [llength $groups] min_pulse_width groups, not one"
@@ -606,8 +609,14 @@ proc sheet::document {entry} {
             $clock [dict get $entry constraint related] $data [dict get $entry constraint constrained] $clock]
         append text " Between table points, each table is interpolated bilinearly."
         lappend lines $text ""
-        set points [lmap point [dict get $entry figures tt ours flop points] {format %g $point}]
-        lappend lines "The setup and hold tables of $cell have their points at [join [lrange $points 0 end-1] {, }] and [lindex $points end] ns of either slew, so between points they are interpolated across a wide span, where setup and hold bend. The figures that ngspice gives at this very point are in `doc/compare.md`." ""
+        set setup_points [lmap point [dict get $entry figures tt ours flop setup_points] {format %g $point}]
+        set hold_points [lmap point [dict get $entry figures tt ours flop hold_points] {format %g $point}]
+        if {$setup_points eq $hold_points} {
+            set text "The setup tables of $cell have their $data slews, and its hold tables their $clock slews, at [join [lrange $setup_points 0 end-1] {, }] and [lindex $setup_points end] ns, along the axis on which each bends."
+        } else {
+            set text "The setup tables of $cell have their $data slews at [join [lrange $setup_points 0 end-1] {, }] and [lindex $setup_points end] ns, and its hold tables their $clock slews at [join [lrange $hold_points 0 end-1] {, }] and [lindex $hold_points end] ns, along the axis on which each bends."
+        }
+        lappend lines "$text The figures that ngspice gives at this very point are in `doc/compare.md`." ""
         set rows {}
         foreach {edge label} {rise rising fall falling} {
             foreach {key name unit} {delay "clock to output" ps slew slew ps energy "internal energy" fJ} {

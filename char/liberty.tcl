@@ -4,8 +4,24 @@ namespace eval liberty {
     variable delay_template del_5_5
     variable power_template power_5_5
     variable input_power_template power_5
-    variable constraint_template vio_3_3
-    variable pulse_template constraint_3
+}
+
+# Name the template of a setup or hold table by its size, and that of a pulse width table
+proc liberty::constraint_template {clock_slews data_slews} {
+    return vio_[llength $clock_slews]_[llength $data_slews]
+}
+
+proc liberty::pulse_template {slews} {
+    return constraint_[llength $slews]
+}
+
+# Write the numbers 1 to a count as a template's index
+proc liberty::placeholders {count} {
+    set numbers {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend numbers $i
+    }
+    return "\"[join $numbers {, }]\""
 }
 
 # Format a Liberty number as the kit does
@@ -52,7 +68,7 @@ proc liberty::pg_pins {} {
 }
 
 # Write one cell
-proc liberty::cell {entry slews {constraint_slews ""}} {
+proc liberty::cell {entry slews {pulse_slews ""}} {
     variable delay_template
     variable power_template
 
@@ -76,7 +92,7 @@ proc liberty::cell {entry slews {constraint_slews ""}} {
     lappend lines "        cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";"
     lappend lines "        cell_leakage_power : [number [expr {$total / [llength $states]}]];"
     if {[arcs::flop_of $description] ne ""} {
-        lappend lines {*}[flop $entry $slews $constraint_slews]
+        lappend lines {*}[flop $entry $slews $pulse_slews]
         lappend lines "    \}"
         return $lines
     }
@@ -166,12 +182,10 @@ proc liberty::cell {entry slews {constraint_slews ""}} {
 }
 
 # Write a flop's groups after its leakage: the flop, supplies, clock, data and output pins
-proc liberty::flop {entry slews constraint_slews} {
+proc liberty::flop {entry slews pulse_slews} {
     variable delay_template
     variable power_template
     variable input_power_template
-    variable constraint_template
-    variable pulse_template
 
     set description [dict get $entry description]
     set flop [dict get $description flop]
@@ -210,19 +224,19 @@ proc liberty::flop {entry slews constraint_slews} {
             set high [expr {$edge eq "rising" ? "high" : "low"}]
             set low [expr {$edge eq "rising" ? "low" : "high"}]
             lappend lines "            timing () \{"
-            lappend lines {*}[table1 16 fall_constraint $pulse_template $constraint_slews [dict get $widths $low]]
+            lappend lines {*}[table1 16 fall_constraint [pulse_template $pulse_slews] $pulse_slews [dict get $widths $low]]
             lappend lines "                related_pin : \"$clock\";"
-            lappend lines {*}[table1 16 rise_constraint $pulse_template $constraint_slews [dict get $widths $high]]
+            lappend lines {*}[table1 16 rise_constraint [pulse_template $pulse_slews] $pulse_slews [dict get $widths $high]]
             lappend lines "                timing_type : \"min_pulse_width\";" "            \}"
         } else {
             foreach kind {setup hold} {
+                set constraint [dict get $figures constraint $kind]
+                set clock_slews [dict get $constraint clock]
+                set data_slews [dict get $constraint data]
                 lappend lines "            timing () \{"
                 foreach data_edge {fall rise} {
-                    set rows {}
-                    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
-                        lappend rows [dict get $figures constraint $i ${kind}_$data_edge]
-                    }
-                    lappend lines {*}[table 16 ${data_edge}_constraint $constraint_template $constraint_slews $constraint_slews $rows]
+                    lappend lines {*}[table 16 ${data_edge}_constraint [constraint_template $clock_slews $data_slews] \
+                        $clock_slews $data_slews [dict get $constraint $data_edge]]
                     if {$data_edge eq "fall"} {
                         lappend lines "                related_pin : \"$clock\";"
                     }
@@ -259,12 +273,10 @@ proc liberty::flop {entry slews constraint_slews} {
 }
 
 # Write a whole library for one corner
-proc liberty::library {name corner cells slews {constraint_slews ""}} {
+proc liberty::library {name corner cells slews {pulse_slews ""}} {
     variable delay_template
     variable power_template
     variable input_power_template
-    variable constraint_template
-    variable pulse_template
 
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -291,20 +303,28 @@ proc liberty::library {name corner cells slews {constraint_slews ""}} {
     lappend lines "    lu_table_template (\"$delay_template\") \{"
     lappend lines "        variable_1 : \"input_net_transition\";" "        variable_2 : \"total_output_net_capacitance\";"
     lappend lines "        index_1($indices);" "        index_2($indices);" "    \}"
-    set flops 0
+    set shapes [dict create]
     foreach entry $cells {
-        if {[arcs::flop_of [dict get $entry description]] ne ""} {
-            incr flops
+        if {[arcs::flop_of [dict get $entry description]] eq ""} {
+            continue
+        }
+        foreach kind {setup hold} {
+            set constraint [dict get $entry flop constraint $kind]
+            set shape [list [llength [dict get $constraint clock]] [llength [dict get $constraint data]]]
+            dict set shapes [constraint_template [dict get $constraint clock] [dict get $constraint data]] $shape
         }
     }
-    if {$flops > 0} {
+    if {[dict size $shapes] > 0} {
         lappend lines "    power_lut_template (\"$input_power_template\") \{"
         lappend lines "        variable_1 : \"input_transition_time\";" "        index_1($indices);" "    \}"
-        lappend lines "    lu_table_template (\"$constraint_template\") \{"
-        lappend lines "        variable_1 : \"related_pin_transition\";" "        variable_2 : \"constrained_pin_transition\";"
-        lappend lines "        index_1(\"1, 2, 3\");" "        index_2(\"1, 2, 3\");" "    \}"
-        lappend lines "    lu_table_template (\"$pulse_template\") \{"
-        lappend lines "        variable_1 : \"related_pin_transition\";" "        index_1(\"1, 2, 3\");" "    \}"
+        foreach template [lsort -dictionary [dict keys $shapes]] {
+            lassign [dict get $shapes $template] rows columns
+            lappend lines "    lu_table_template (\"$template\") \{"
+            lappend lines "        variable_1 : \"related_pin_transition\";" "        variable_2 : \"constrained_pin_transition\";"
+            lappend lines "        index_1([placeholders $rows]);" "        index_2([placeholders $columns]);" "    \}"
+        }
+        lappend lines "    lu_table_template (\"[pulse_template $pulse_slews]\") \{"
+        lappend lines "        variable_1 : \"related_pin_transition\";" "        index_1([placeholders [llength $pulse_slews]]);" "    \}"
     }
 
     # Supplies and trip points
@@ -323,7 +343,7 @@ proc liberty::library {name corner cells slews {constraint_slews ""}} {
     lappend lines "    slew_upper_threshold_pct_rise : [number $deck::slew_upper];"
 
     foreach entry $cells {
-        lappend lines {*}[cell $entry $slews $constraint_slews]
+        lappend lines {*}[cell $entry $slews $pulse_slews]
     }
     lappend lines "\}"
     return [join $lines \n]\n

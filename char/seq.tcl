@@ -19,10 +19,29 @@ namespace eval seq {
 
     # The narrowest pulse holds the rail this long, so that its edges never meet
     variable rail_time 1e-12
+
+    # Setup bends along data slew and hold along clock slew, well away from a straight line between the
+    # delay tables' slews, so each constraint table takes these points along its bending axis
+    variable bend_slews {0.01 0.04 0.07 0.1 0.15 0.2 0.27 0.35 0.5 0.6 0.7 0.9 1.1 1.3 1.5}
+
+    # Raise every setup and hold value written by this guard, in ns: between the bend points a bilinear
+    # reading still lies up to 3 ps under ngspice, and at slow clock edges the flop misses D within 2 ps
+    # under the push-out separation
+    variable guard 0.003
 }
 
-# Give the slews of the setup, hold and pulse tables: the smallest, middle and largest of the delay tables
-proc seq::constraint_slews {{slews ""}} {
+# Give the clock slews and the data slews of a setup or hold table
+proc seq::constraint_index {kind} {
+    variable bend_slews
+    switch -- $kind {
+        setup {return [list $deck::slews $bend_slews]}
+        hold {return [list $bend_slews $deck::slews]}
+        default {error "there is no constraint table of kind '$kind'"}
+    }
+}
+
+# Give the slews of the pulse width tables: the smallest, middle and largest of the delay tables
+proc seq::pulse_slews {{slews ""}} {
     if {$slews eq ""} {
         set slews $deck::slews
     }
@@ -652,11 +671,18 @@ proc seq::search_results {cell output names count} {
     return $result
 }
 
-# Read a setup and hold deck: one row of values for each search, over data slew, in ns
-proc seq::constraint_row {cell output count} {
-    set result [search_results $cell $output {setup_rise setup_fall hold_rise hold_fall} $count]
+# Read a setup and hold deck: one row of values for each search of the kinds asked, over data slew, in ns
+proc seq::constraint_row {cell output count {kinds {setup hold}}} {
+    set wanted {}
+    foreach kind $kinds {
+        if {$kind ni {setup hold}} {
+            error "there is no constraint search of kind '$kind'"
+        }
+        lappend wanted ${kind}_rise ${kind}_fall
+    }
+    set result [search_results $cell $output $wanted $count]
     set row [dict create]
-    foreach name {setup_rise setup_fall hold_rise hold_fall} {
+    foreach name $wanted {
         set values {}
         for {set j 0} {$j < $count} {incr j} {
             if {![dict exists $result $name $j]} {
@@ -667,6 +693,32 @@ proc seq::constraint_row {cell output count} {
         dict set row $name $values
     }
     return $row
+}
+
+# Gather a setup or hold table from the rows of its decks, one deck for each clock slew: both data edges,
+# each a list of rows over clock slew of values over data slew, in ns and raised by the guard
+proc seq::constraint_table {cell kind rows} {
+    variable guard
+    lassign [constraint_index $kind] clock_slews data_slews
+    set table [dict create clock $clock_slews data $data_slews]
+    foreach edge {rise fall} {
+        set values {}
+        for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+            if {![dict exists $rows $i ${kind}_$edge]} {
+                error "$cell: no ${kind}_$edge row for clock slew [expr {$i + 1}] of [llength $clock_slews]"
+            }
+            set row [dict get $rows $i ${kind}_$edge]
+            if {[llength $row] != [llength $data_slews]} {
+                error "$cell: the ${kind}_$edge row for clock slew [expr {$i + 1}] has [llength $row] values for [llength $data_slews] data slews"
+            }
+            lappend values [lmap value $row {expr {$value + $guard}}]
+        }
+        dict set table $edge $values
+    }
+    if {[dict size $rows] != [llength $clock_slews]} {
+        error "$cell: [dict size $rows] $kind rows came back for [llength $clock_slews] clock slews"
+    }
+    return $table
 }
 
 # Write the pulse width deck over clock slews

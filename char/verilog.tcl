@@ -70,6 +70,16 @@ proc verilog::middle {values} {
     return $value
 }
 
+# Give a setup or hold table's value for one data edge where both slews are the given index point
+proc verilog::constraint_at {table edge slew} {
+    set i [lsearch -exact -real [dict get $table clock] $slew]
+    set j [lsearch -exact -real [dict get $table data] $slew]
+    if {$i < 0 || $j < 0} {
+        error "the constraint table has no point at $slew ns of both slews"
+    }
+    return [lindex [dict get $table $edge] $i $j]
+}
+
 # Give a flop's specify lines: clock to output, setup and hold for each data edge, pulse widths
 proc verilog::flop_checks {entry} {
     set description [dict get $entry description]
@@ -84,11 +94,10 @@ proc verilog::flop_checks {entry} {
         lappend lines [format "(%s %s => (%s +: %s)) = (%.4f, %.4f);" $active $clock $output $data \
             [middle [dict get $tables rise delay]] [middle [dict get $tables fall delay]]]
     }
-    set constraint [dict get $entry constraint]
-    set point [dict get $constraint [expr {[dict size $constraint] / 2}]]
+    set slew [middle $deck::slews]
     foreach {edge word} {rise posedge fall negedge} {
         lappend lines [format "\$setuphold(%s %s, %s %s, %.4f, %.4f);" $active $clock $word $data \
-            [middle [dict get $point setup_$edge]] [middle [dict get $point hold_$edge]]]
+            [constraint_at [dict get $entry constraint setup] $edge $slew] [constraint_at [dict get $entry constraint hold] $edge $slew]]
     }
     set widths [dict get $entry pulse]
     lappend lines [format "\$width(%s %s, %.4f);" $active $clock [middle [dict get $widths [expr {$active eq "posedge" ? "high" : "low"}]]]]

@@ -325,16 +325,8 @@ part, and the part stays on the pending list until it lands.
        grid point and requires the cell to work at the written width and to be disturbed 30 %
        short of it. All 177 arcs items passed in the whole run of 1984352.
    * - 31
-     - tgff_1's setup and hold tables have their points at 0.01, 0.15 and 1.5 ns of clock and
-       data slew. At 0.5 ns of both, between the points, the typical table reads 19.8 ps for
-       the setup of a rising D, while the kit comparison's own bisection at that very point
-       gives 38.9 ps, and a scratch sweep of the data edge in 4 ps steps on the extracted
-       netlist (not kept) put the 10 % push-out between 36 and 40 ps. The table is optimistic there by about 19 ps.
-       The hold of a rising D reads 75.4 ps against 50.3 ps, which is pessimistic.
-     - medium
-     - Not fixed. Five points on each slew, as the delay tables have, would take about 2.8
-       times the setup and hold runs, some 9 more CPU-minutes for each flop at tt and ss, and
-       the three flops of release 2 would then pass the 40 CPU-minute budget of row 29. The
-       datasheet says that its setup and hold are interpolated across a wide span and points
-       to ``doc/compare.md``, which gives the figures simulated at that point.
-     - ``doc/compare.md`` and ``doc/cells/tgff_1.md``, from the same extracted netlist.
+     - Between index points, tgff_1's setup and hold tables read up to 78 ps under ngspice, and
+       Q missed D at 19 of 68 typical placements.
+     - high
+     - Bend points along each table's bending axis, plus a 3 ps guard.
+     - ``tgff_1_liberty_*`` rows.

@@ -275,9 +275,22 @@ proc fake_flop_entry {} {
     lassign [fake_clock_rows $flop $slews $loads 0.25 {}] edges others
     set clock [seq::clock_tables $flop $typical $slews $loads $edges $others]
     set constraint [dict create]
-    for {set i 0} {$i < 3} {incr i} {
-        dict set constraint $i [dict create setup_rise [list 0.01 0.02 0.03] setup_fall [list 0.04 0.05 0.06] \
-            hold_rise [list -0.01 -0.02 -0.03] hold_fall [list 0.001 0.002 0.003]]
+    foreach {kind rise fall} {setup {0.01 0.02 0.03} {0.04 0.05 0.06} hold {-0.01 -0.02 -0.03} {0.001 0.002 0.003}} {
+        lassign [seq::constraint_index $kind] clock_slews data_slews
+        set rows [dict create]
+        for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+            set row [dict create]
+            # Each value is its edge's first value, plus 0.1 ns for each clock slew and 0.01 ns for each data slew
+            foreach edge {rise fall} {
+                set values {}
+                for {set j 0} {$j < [llength $data_slews]} {incr j} {
+                    lappend values [expr {[lindex [set $edge] 0] + $i * 0.1 + $j * 0.01}]
+                }
+                dict set row ${kind}_$edge $values
+            }
+            dict set rows $i $row
+        }
+        dict set constraint $kind [seq::constraint_table tgff_1 $kind $rows]
     }
     set leakage [char::leakage $flop $typical [deck::leakage_states $flop] \
         [lmap index {0 1 2 3 4 5 6 7} level {0 1.8 0 1.8 0 1.8 0 1.8} {list $index -1e-10 $level}]]
@@ -286,33 +299,74 @@ proc fake_flop_entry {} {
 }
 
 test seq-liberty-groups {a flop's Liberty has its ff group, clock edge arcs, setup, hold and pulse width tables} -body {
-    set text [liberty::library tilqa_tt_025C_1v80 $typical [list [fake_flop_entry]] $deck::slews [seq::constraint_slews]]
+    set text [liberty::library tilqa_tt_025C_1v80 $typical [list [fake_flop_entry]] $deck::slews [seq::pulse_slews]]
     list [regexp -all {ff \("IQ","IQ_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";} $text] \
         [regexp -all {timing_type : "rising_edge";} $text] [regexp -all {timing_type : "setup_rising";} $text] \
         [regexp -all {timing_type : "hold_rising";} $text] [regexp -all {timing_type : "min_pulse_width";} $text] \
-        [regexp -all {lu_table_template \("vio_3_3"\) \{\s*variable_1 : "related_pin_transition";\s*variable_2 : "constrained_pin_transition";} $text] \
+        [regexp -all {lu_table_template \("vio_5_15"\) \{\s*variable_1 : "related_pin_transition";\s*variable_2 : "constrained_pin_transition";\s*index_1\("1, 2, 3, 4, 5"\);} $text] \
+        [regexp -all {lu_table_template \("vio_15_5"\) \{\s*variable_1 : "related_pin_transition";\s*variable_2 : "constrained_pin_transition";\s*index_1\("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15"\);} $text] \
+        [regexp -all {lu_table_template \("constraint_3"\) \{\s*variable_1 : "related_pin_transition";\s*index_1\("1, 2, 3"\);} $text] \
         [regexp -all {when : "[!A-Z&]+";} $text] [regexp -all {clock : "true";} $text]
-} -result {1 1 1 1 1 1 8 1}
+} -result {1 1 1 1 1 1 1 1 8 1}
 
 test seq-liberty-constraint {the setup table has a row for each clock slew and a column for each data slew} -body {
-    set text [liberty::library tilqa_tt_025C_1v80 $typical [list [fake_flop_entry]] $deck::slews [seq::constraint_slews]]
-    regexp {rise_constraint \("vio_3_3"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^;]*)\);} $text -> clock data values
-    list $clock $data [llength [regexp -all -inline {"[^"]*"} $values]] [lindex [regexp -all -inline {"[^"]*"} $values] 0]
-} -result {{0.0100000000, 0.1500000000, 1.5000000000} {0.0100000000, 0.1500000000, 1.5000000000} 3 {"0.0100000000, 0.0200000000, 0.0300000000"}}
+    set text [liberty::library tilqa_tt_025C_1v80 $typical [list [fake_flop_entry]] $deck::slews [seq::pulse_slews]]
+    regexp {timing \(\) \{\s*fall_constraint[^;]*;[^;]*;[^;]*;\s*\}\s*related_pin : "CLK";\s*rise_constraint \("(vio_\d+_\d+)"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^;]*)\);\s*\}\s*timing_type : "setup_rising";} $text -> template clock data values
+    set rows [regexp -all -inline {"[^"]*"} $values]
+    list $template [llength [split $clock ,]] [llength [split $data ,]] [llength $rows] [string range [lindex $rows 1] 0 26]
+} -result {vio_5_15 5 15 5 {"0.1130000000, 0.1230000000}}
+
+test seq-constraint-table-short {a setup row with a value missing fails} -body {
+    lassign [seq::constraint_index setup] clock_slews data_slews
+    set rows [dict create]
+    for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+        dict set rows $i [dict create setup_rise [lrange $data_slews [expr {$i == 2}] end] setup_fall $data_slews]
+    }
+    seq::constraint_table tgff_1 setup $rows
+} -returnCodes error -result {tgff_1: the setup_rise row for clock slew 3 has 14 values for 15 data slews}
+
+test seq-constraint-table-missing {a hold table short of a clock slew's deck fails} -body {
+    lassign [seq::constraint_index hold] clock_slews data_slews
+    set rows [dict create]
+    for {set i 1} {$i < [llength $clock_slews]} {incr i} {
+        dict set rows $i [dict create hold_rise $data_slews hold_fall $data_slews]
+    }
+    seq::constraint_table tgff_1 hold $rows
+} -returnCodes error -result {tgff_1: no hold_rise row for clock slew 1 of 15}
+
+test seq-constraint-table-guard {each value of a gathered table is its searched value raised by the guard} -body {
+    lassign [seq::constraint_index hold] clock_slews data_slews
+    set rows [dict create]
+    for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+        dict set rows $i [dict create hold_rise [lrepeat [llength $data_slews] -0.02] hold_fall [lrepeat [llength $data_slews] 0.05]]
+    }
+    set table [seq::constraint_table tgff_1 hold $rows]
+    list [format %.4f [lindex [dict get $table rise] 0 0]] [format %.4f [lindex [dict get $table fall] end end]] [format %.4f $seq::guard]
+} -result {-0.0170 0.0530 0.0030}
+
+test seq-constraint-index-kind {a constraint table of another kind is refused} -body {
+    seq::constraint_index recovery
+} -returnCodes error -result {there is no constraint table of kind 'recovery'}
+
+test seq-constraint-index-bends {each table takes the bend points along the axis on which it bends, and the delay slews on the other} -body {
+    list [seq::constraint_index setup] [lindex [seq::constraint_index hold] 1]
+} -result [list [list $deck::slews $seq::bend_slews] $deck::slews]
 
 test seq-liberty-combinational {a library without a flop has no constraint templates} -body {
     set inverter [arcs::load cells/inv_1/inv_1.arcs inv_1]
     set events [arcs::events $inverter A]
     set steps [arcs::sequence $inverter $events]
     set entry [dict create description $inverter area 5.6304 pins {} leakage {}]
-    string first vio_3_3 [join [lrange [split [liberty::library tilqa_tt_025C_1v80 $typical {} $deck::slews] \n] 0 end] \n]
-} -result -1
+    regexp {vio_|constraint_} [liberty::library tilqa_tt_025C_1v80 $typical {} $deck::slews]
+} -result 0
 
-test seq-verilog-specify {a flop's model gets its clock-to-output delay, setup, hold and widths from the tables' middles} -body {
+test seq-verilog-specify {a flop's model gets its clock-to-output delay and widths from the tables' middles, setup and hold at 0.15 ns of both slews} -body {
+    # Setup at the third clock slew and fifth data slew, hold at the fifth clock slew and third data slew,
+    # each raised by the 3 ps guard
     set entry [fake_flop_entry]
     set text [verilog::model cells/tgff_1/tgff_1.v tgff_1 {} [dict merge [dict get $entry flop] [dict create description $flop]]]
     regexp -all -inline {(?:\(posedge CLK =>[^;]*|\$setuphold[^;]*|\$width[^;]*);} $text
-} -result {{(posedge CLK => (Q +: D)) = (0.2500, 0.2500);} {$setuphold(posedge CLK, posedge D, 0.0200, -0.0200);} {$setuphold(posedge CLK, negedge D, 0.0500, 0.0020);} {$width(posedge CLK, 0.3000);} {$width(negedge CLK, 0.3000);}}
+} -result {{(posedge CLK => (Q +: D)) = (0.2500, 0.2500);} {$setuphold(posedge CLK, posedge D, 0.2530, 0.4130);} {$setuphold(posedge CLK, negedge D, 0.2830, 0.4240);} {$width(posedge CLK, 0.3000);} {$width(negedge CLK, 0.3000);}}
 
 test seq-verilog-parses {the flop's model with its specify block compiles in Icarus Verilog} -body {
     set entry [fake_flop_entry]
@@ -345,13 +399,20 @@ test seq-setup-sweep {tgff_1's setup for rising data at 0.15 ns on both pins agr
     }
     set group [string range $body [string last "timing ()" $body $start] $start]
     foreach edge {rise fall} {
-        set pattern {EDGE_constraint \("vio_3_3"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^;]*)\);}
+        set pattern {EDGE_constraint \("[^"]*"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^;]*)\);}
         if {![regexp [string map [list EDGE $edge] $pattern] $group -> clock data rows]} {
             error "the setup_rising arc of tgff_1 has no ${edge}_constraint table"
         }
-        set row [string trim [lindex [regexp -all -inline {"[^"]*"} $rows] 1] \"]
-        dict set values $edge [expr {[string trim [lindex [split $row ,] 1]] * 1e-9}]
-        set point [list [string trim [lindex [split $clock ,] 1]] [string trim [lindex [split $data ,] 1]]]
+
+        # Take the entry at 0.15 ns on both pins
+        set i [lsearch -exact [lmap word [split $clock ,] {string trim $word}] 0.1500000000]
+        set j [lsearch -exact [lmap word [split $data ,] {string trim $word}] 0.1500000000]
+        if {$i < 0 || $j < 0} {
+            error "the setup_rising arc of tgff_1 has no point at 0.15 ns on both pins"
+        }
+        set row [string trim [lindex [regexp -all -inline {"[^"]*"} $rows] $i] \"]
+        dict set values $edge [expr {[string trim [lindex [split $row ,] $j]] * 1e-9}]
+        set point [list [string trim [lindex [split $clock ,] $i]] [string trim [lindex [split $data ,] $j]]]
     }
     set liberty [dict get $values rise]
 

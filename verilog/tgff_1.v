@@ -15,8 +15,8 @@ module tgff_1 (D, CLK, Q, VPWR, VGND, VPB, VNB);
 
   specify
     (posedge CLK => (Q +: D)) = (0.3307, 0.3633);
-    $setuphold(posedge CLK, posedge D, -0.0065, 0.0622);
-    $setuphold(posedge CLK, negedge D, 0.0340, -0.0175);
+    $setuphold(posedge CLK, posedge D, -0.0039, 0.0650);
+    $setuphold(posedge CLK, negedge D, 0.0373, -0.0157);
     $width(posedge CLK, 0.2510);
     $width(negedge CLK, 0.2510);
   endspecify

@@ -293,16 +293,17 @@ with its log.
 
 A point whose output ends more than 2 % of the supply away from its rail stops the run, as does
 any error in an ngspice log. The Verilog model of each cell is its behaviour from `cells/` with
-a `specify` block, whose delays are the middle values of the typical corner's tables. To
+a `specify` block, whose delays are the middle values of the typical corner's tables (a flop's setup
+and hold are taken at 0.15 ns of both slews, a point of both of its tables). To
 characterise some cells or corners while working:
 
     tclsh char/char.tcl --corners tt --jobs 4 inv_1 maj3_1
 
 ### Flip-flops
 
-A flop has its own decks at each corner: one for clock-to-Q, one for setup and hold at each of
-three clock slews, one for the pulse widths, and the leakage deck. The setup, hold and pulse
-decks search inside ngspice, so each runs as one process. A search starts from the cell holding
+A flop has its own decks at each corner: one for clock-to-Q, one for setup at each clock slew of
+its table, one for hold at each clock slew of its table, one for the pulse widths, and the leakage
+deck. The setup, hold and pulse decks search inside ngspice, so each runs as one process. A search starts from the cell holding
 the old value (set by `.nodeset` on the storage nodes), moves one data or clock edge with `alter`
 and bisects until the bracket is 1 ps wide. The count of bisection steps follows from the
 bracket's width, and a seeded bracket that misses its boundary is doubled up to four times
@@ -311,16 +312,34 @@ before the search fails.
 | figure | method |
 |---|---|
 | clock-to-Q, output slew | 5 by 5 tables over clock slew and load, for Q rising and falling, from 50 % of CLK |
-| setup and hold | 3 by 3 tables over clock slew (Liberty `index_1`) and data slew (`index_2`), the smallest, middle and largest slews of the delay tables, for rising and falling D; the value is where clock-to-Q is pushed out by 10 % over a reference run with the data edges far away, with Q at its new rail at the end of the run, and the middle load on Q |
-| minimum pulse width | a table over the same three clock slews, high and low pulse, the larger over both Q edges, at the same 10 % push-out; at slow slews even a pulse that holds the rail for only 1 ps captures, and the table then gives that least width, the full ramp plus 1 ps |
+| setup and hold | tables over clock slew (Liberty `index_1`) and data slew (`index_2`) at the points below, for rising and falling D; the value is where clock-to-Q is pushed out by 10 % over a reference run with the data edges far away, with Q at its new rail at the end of the run, and the middle load on Q, raised by a guard of 3 ps |
+| minimum pulse width | a table over clock slew at the points below, high and low pulse, the larger over both Q edges, at the same 10 % push-out; at slow slews even a pulse that holds the rail for only 1 ps captures, and the table then gives that least width, the full ramp plus 1 ps |
 | internal energy | on Q, per clock edge that moves Q (less leakage and the load's C·VDD²); on CLK, per clock edge that leaves Q alone; on D, per data edge with the master open |
 | pin capacitance | charge drawn from the pin's source over its steps at the middle point, the larger over the steps of each edge |
 | leakage | each input state with each stored value, eight states for tgff_1 |
 
+The constraint tables have these index points, in ns:
+
+| table | clock slew (`index_1`) | data slew (`index_2`) |
+|---|---|---|
+| setup | 0.01, 0.04, 0.15, 0.5, 1.5 | 0.01, 0.04, 0.07, 0.1, 0.15, 0.2, 0.27, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3, 1.5 |
+| hold | 0.01, 0.04, 0.07, 0.1, 0.15, 0.2, 0.27, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3, 1.5 | 0.01, 0.04, 0.15, 0.5, 1.5 |
+| minimum pulse width | 0.01, 0.15, 1.5 | |
+
+Setup grows with data slew, and hold with clock slew, along a curve that lies well above the
+straight line between the delay tables' slews, so a timer that reads those tables between their
+points would pass a flop that fails. Each table therefore has the finer points along the axis on
+which it bends and the delay tables' five slews along the other, where the curve lies below the
+straight line and the reading is pessimistic. The guard covers what the finer points leave: a
+reading between them still lies up to 3 ps under ngspice, and at slow clock edges tgff_1 misses D
+less than 2 ps under the push-out separation. `benches/tgff_liberty.tcl` holds the shipped tables
+to this (see Benches).
+
 The first data slew of each setup and hold deck is searched across a wide bracket, and each
 following one is seeded from its neighbour with a bracket of 30 ps either side plus a tenth of
-the change in data ramp. Setup and hold of one Q edge share its reference run. A deck whose Q never reaches the
-value it should capture stops the characteriser with an error that names the cell.
+the change in data ramp. Setup and hold of one Q edge share its reference run where a deck
+searches both, as the kit comparison's decks do. A deck whose Q never reaches the value it
+should capture stops the characteriser with an error that names the cell.
 
 `make kitchar` runs the same code on the kit's sky130_fd_sc_hd__dfxtp_1, extracted by
 `signoff extract`, at the kit's own table points at tt, and writes `build/doc/kitchar.md`, which
@@ -381,6 +400,27 @@ sweep of temperatures and supplies, and the run of one process. A copy of the tg
 netlist with D and CLK swapped on every device gives 9 wrong samples of 20 and a Q excursion of
 1.03 at tt, 25 °C and 1.8 V, and `tests/flop.test` requires wrong samples there.
 
+A timer reads a flop's setup and hold tables between their points too, so `benches/tgff_liberty.tcl`
+judges the shipped tables of tgff_1 there. `signoff` runs it at tt and ss on the netlist that
+`signoff extract` writes, against the committed Liberty of that corner. For each table it takes
+the geometric midpoint of every pair of neighbouring index points, in either slew with the other
+at an index point and in both, and the point at 0.5 ns of both slews, which the datasheets read.
+At each point and for both D edges it places the moving data edge exactly at the table's bilinear
+reading, with 8 fF on Q, and where clock-to-Q is then pushed out by more than the characteriser's
+10 %, it searches upwards by the same criterion to 0.25 ps.
+
+| figure | meaning | limit |
+|---|---|---|
+| `shortfall_units` | the worst amount by which a reading lies under ngspice's figure, in units of 5 % of that figure or 2 ps, whichever is larger; a reading that passes counts as none | at most 1 |
+| `misses` | placements after which Q, once settled, does not hold the value that D held at the clock edge | 0 |
+
+To run it alone on a netlist, give it the corner as `signoff` does, for example with the header
+that `signoff sim signoff/tilqa.toml tgff_liberty` leaves in its run folder:
+
+    SIGNOFF_NETLIST=build/extracted/tgff_1.spice SIGNOFF_DIR=build/between SIGNOFF_CORNER=tt \
+      SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_HEADER=HEADER.spice \
+      tclsh benches/tgff_liberty.tcl --liberty liberty/tilqa_tt_025C_1v80.lib
+
 The cells with no logic (tap_1, fill_1 and fill_2) have no Liberty. `benches/rails.sp` stands in
 for their logic and arcs checks: it ramps each cell's supply and reports the capacitance the cell
 adds between VPWR and VGND (at most 1 fF) and the current between them once the supply is steady
@@ -433,5 +473,6 @@ plants are in `tests/faults/`, whose README lists each limit and the check that 
 | `tests/block.test` | the block generator's cell counts (read back by Yosys), its clock and input delays in the constraints, its function simulated in Icarus Verilog over every input of a small block with `y` one clock later, a cell or pin the library lacks, a missing or garbled LEF, the GDS merge of two placed cells and of one whose GDS is missing, and the tap spacing measure at the pitch, one grid step past it and with unequal rows in both orders |
 | `tests/datasheet.test` | the Liberty reader and bilinear interpolation against hand calculations, both ends of a table and points just past them, the slowest arc in both orders, a flop's constraint and pulse tables read over clock and data slew, leakage, Liberty files, tables, cells, sites and pins that must fail, inv_1's delays and tgff_1's clock-to-Q against `doc/compare.md`, and two PNG drawings of inv_1 compared byte for byte |
 | `tests/char.test` | the characteriser's arc reader, table edges, slowest side state, leakage states, ngspice output reader, corners, Liberty and Verilog writers, and inv_1's delays against an independent deck at 0.15 ns and 8 fF |
+| `tests/between.test` | the points between index points, the table readings against hand sums in both slew orders, the shortfall just at and past each limit, the worst in both orders, placement and search lines that are missing, doubled, garbled or out of order, Liberty files that must fail, the command's errors, and one figure against a 1 ps sweep of the data edge in a separate deck |
 | `tests/seq.test` | the flop lines of the arc description, the largest pick of pulse widths and capacitances in both orders, clock, setup, hold and pulse results that are missing, garbled or unsettled, the bisection on an RC network with a bracket that holds no boundary and one that must widen, a flop whose Q is tied, the `ff` group and the Verilog timing checks, and tgff_1's setup against a 1 ps sweep of the data edge in a separate deck |
 | `tests/kitchar.test` | the kit flop page's bounds at and just past each limit, in both orders, and the kit's tables read at their own points |

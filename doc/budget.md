@@ -214,3 +214,27 @@ characteriser or of a bench. The unit tests' share stays over budget until their
 changes, for example by sharing one run of each flop deck between the tests that read it.
 
 On 2 cores CI now takes 18 minutes of its 60.
+
+## Setup and hold between table points
+
+tgff_1's setup tables now have 15 data slews and its hold tables 15 clock slews, where each bends,
+and `benches/tgff_liberty.tcl` judges both between their points at tt and ss. The figures below
+were measured in the working tree on this machine (8 cores) with the commands given.
+
+| part | command | CPU-min | wall, 8 cores |
+|---|---|---|---|
+| tgff_1 alone at tt and ss, 46 decks | `tclsh char/char.tcl --build BUILD tgff_1` | 19.9 | 162 s |
+| characterisation, 6 cells at tt and ss, with the unit tests running beside it | `make characterise` | 29.3 | 241 s |
+| the bench at tt, 374 points in 38 decks | `signoff sim signoff/tilqa.toml tgff_liberty --corner tt` | 6.1 | 96 s |
+| the bench at ss, run at the same time | `signoff sim signoff/tilqa.toml tgff_liberty --corner ss` | 6.0 | 95 s |
+
+tgff_1's decks ran 3385 transients at tt and 3432 at ss, against 530 at tt with the 3 by 3
+tables, so its characterisation grew from about 2 to about 20 CPU-minutes of the 40. The setup
+decks take about 310 transients each and the hold decks about 115. A second flop of the same
+structure fits in the budget, but ddmr_1 at three times tgff_1's cost does not, so the
+searches need a cheaper method before it lands, for example seeds extrapolated from the two
+neighbouring points with a narrower bracket. The bench runs one ngspice process for each kind
+and clock slew, as many at a time as there are cores. `signoff` sets `OMP_NUM_THREADS` to 1 for
+a command, which `nproc` obeys, so the bench counts the cores without it. Each placement that
+meets the push-out costs two transients with its reference run, and only a failing one is
+searched.

@@ -46,7 +46,7 @@ The tgff_1 columns are read from `liberty/tilqa_tt_025C_1v80.lib` and `liberty/t
 
 Clock-to-output figures are read at a CLK slew of 0.122474 ns and a load of 9.00162 fF, the middle point of the first `cell_rise` table of sky130_fd_sc_hd__dfxtp_1 in sky130_fd_sc_hd__tt_025C_1v80. Setup and hold are read at a CLK slew of 0.5 ns and a D slew of 0.5 ns, the middle point of its setup table, and the pulse widths at the same CLK slew. Between table points, each table is interpolated bilinearly.
 
-The setup and hold tables of tgff_1 have their points at 0.01, 0.15 and 1.5 ns of either slew, so between points they are interpolated across a wide span, where setup and hold bend. The figures that ngspice gives at this very point are in `doc/compare.md`.
+The setup tables of tgff_1 have their D slews, and its hold tables their CLK slews, at 0.01, 0.04, 0.07, 0.1, 0.15, 0.2, 0.27, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3 and 1.5 ns, along the axis on which each bends. The figures that ngspice gives at this very point are in `doc/compare.md`.
 
 | figure | tgff_1 tt | kit tt | tgff_1 ss | kit ss |
 |---|---|---|---|---|
@@ -56,10 +56,10 @@ The setup and hold tables of tgff_1 have their points at 0.01, 0.15 and 1.5 ns o
 | clock to output, falling output (ps) | 358 | 346 | 544 | 644 |
 | slew, falling output (ps) | 89.3 | 53.3 | 132 | 99.3 |
 | internal energy, falling output (fJ) | 39.9 | 6.45 | 32.1 | 5.99 |
-| setup, D rising (ps) | 19.8 | 83.8 | 24.3 | 165 |
-| setup, D falling (ps) | 76.5 | 200 | 70.2 | 331 |
-| hold, D rising (ps) | 75.4 | -60.3 | 146 | -103 |
-| hold, D falling (ps) | -34.9 | -141 | 13.3 | -165 |
+| setup, D rising (ps) | 41.7 | 83.8 | 26.4 | 165 |
+| setup, D falling (ps) | 104 | 200 | 104 | 331 |
+| hold, D rising (ps) | 54.0 | -60.3 | 131 | -103 |
+| hold, D falling (ps) | -72.7 | -141 | -35.0 | -165 |
 | minimum pulse width, CLK high (ps) | 834 | 833 | 927 | 1121 |
 | minimum pulse width, CLK low (ps) | 834 | 833 | 862 | 1185 |
 | leakage (pW) | 722 | 8.44 | 4489 | 14652 |
