@@ -147,7 +147,7 @@ You regenerate this page from the project's root with `make compare`, which buil
 
     tclsh benches/compare.tcl
 
-The script runs `signoff extract` on the kit cells of its pair table and on sky130_fd_sc_hd__dfxtp_1, takes our cells' netlists from the build, and runs one ngspice process for each pair and one for the flip-flops. This page was written by that command on 2026-12-21 with ngspice-45, from commit fad416e.
+The script runs `signoff extract` on the kit cells of its pair table and on sky130_fd_sc_hd__dfxtp_1, takes our cells' netlists from the build, and runs one ngspice process for each pair and one for the flip-flops. This page was written by that command on 2026-12-21 with ngspice-45, from commit a825e89.
 
 ## sky130_fd_sc_hd__dfxtp_1 through the project's flop characteriser
 
@@ -226,7 +226,7 @@ No figure is beyond those bounds.
 | item | value |
 |---|---|
 | date | 2026-12-21 |
-| commit | 6e4a56b |
+| commit | a825e89 |
 | ngspice | 45 |
 | ngspice processes | 4 |
 | transient runs | 451 |
