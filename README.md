@@ -305,9 +305,10 @@ A flop has its own decks at each corner: one for clock-to-Q, one for setup at ea
 its table, one for hold at each clock slew of its table, one for the pulse widths, and the leakage
 deck. The setup, hold and pulse decks search inside ngspice, so each runs as one process. A search starts from the cell holding
 the old value (set by `.nodeset` on the storage nodes), moves one data or clock edge with `alter`
-and bisects until the bracket is 1 ps wide. The count of bisection steps follows from the
-bracket's width, and a seeded bracket that misses its boundary is doubled up to four times
-before the search fails.
+and bisects for as many steps as narrow the first bracket to 1 ps. A seeded bracket that misses
+its boundary is doubled up to four times before the search fails, and each doubling leaves the
+search's end twice as coarse (51 of tgff_1's 600 setup and hold searches in the characterisation
+of commit a825e89 ended between 1 and 2 ps wide).
 
 | figure | method |
 |---|---|
