@@ -238,3 +238,8 @@ and clock slew, as many at a time as there are cores. `signoff` sets `OMP_NUM_TH
 a command, which `nproc` obeys, so the bench counts the cores without it. Each placement that
 meets the push-out costs two transients with its reference run, and only a failing one is
 searched.
+
+`HOME= bash .ci/run` passed on a fresh clone of commit 9fe515f with 993 passed and 0 failed. It
+took 53.2 CPU-minutes and 807 s on 8 cores, against 30.1 CPU-minutes and 672 s for commit
+6e4a56b. In that run the sign-off's spec check took 236 s, and the characterisation and the
+bench together account for most of the growth.
