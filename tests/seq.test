@@ -379,7 +379,7 @@ test seq-verilog-parses {the flop's model with its specify block compiles in Ica
 } -result 1
 
 # One setup value against a sweep of the data edge in a deck written apart from the characteriser
-test seq-setup-sweep {tgff_1's setup for rising data at 0.15 ns on both pins agrees with a 1 ps sweep within 3 ps} -body {
+test seq-setup-sweep {tgff_1's setup for rising data at 0.15 ns on both pins, less the guard, agrees with a 1 ps sweep within 3 ps} -body {
     set netlist [file normalize build/extracted/tgff_1.spice]
     if {![file readable $netlist]} {
         error "no extracted tgff_1 netlist: run make extracted first"
@@ -414,7 +414,9 @@ test seq-setup-sweep {tgff_1's setup for rising data at 0.15 ns on both pins agr
         dict set values $edge [expr {[string trim [lindex [split $row ,] $j]] * 1e-9}]
         set point [list [string trim [lindex [split $clock ,] $i]] [string trim [lindex [split $data ,] $j]]]
     }
-    set liberty [dict get $values rise]
+    # Take the guard off to compare the search itself; the shipped value must not lie under the sweep
+    set shipped [dict get $values rise]
+    set liberty [expr {$shipped - $seq::guard * 1e-9}]
 
     set channel [open $cases/tgff_1_setup.sp]
     set lines [split [read $channel] \n]
@@ -433,13 +435,14 @@ test seq-setup-sweep {tgff_1's setup for rising data at 0.15 ns on both pins agr
     }
     set first [expr {[string last 0 [join $passing ""]] + 1}]
     set boundary [expr {$start + $first * 1e-12}]
-    puts [format "seq: tgff_1 setup for rising data at %s ns: Liberty %.1f ps, sweep %.1f ps, falling data %.1f ps" \
-        $point [expr {$liberty * 1e12}] [expr {$boundary * 1e12}] [expr {[dict get $values fall] * 1e12}]]
+    puts [format "seq: tgff_1 setup for rising data at %s ns: Liberty %.1f ps less the guard, %.1f ps shipped, sweep %.1f ps, falling data %.1f ps" \
+        $point [expr {$liberty * 1e12}] [expr {$shipped * 1e12}] [expr {$boundary * 1e12}] [expr {[dict get $values fall] * 1e12}]]
 
-    # Rising and falling data differ by more than twice the tolerance, so a swap cannot pass
+    # Rising and falling data differ by more than twice the tolerance, so a swap cannot pass; the sweep's
+    # boundary is its first passing step, so the shipped value may lie under it by less than one step
     list [expr {$point eq {0.1500000000 0.1500000000}}] [expr {abs($boundary - $liberty) <= 3e-12}] \
-        [expr {abs([dict get $values fall] - $liberty) > 6e-12}]
-} -result {1 1 1}
+        [expr {abs([dict get $values fall] - $shipped) > 6e-12}] [expr {$shipped > $boundary - 1e-12}]
+} -result {1 1 1 1}
 
 cd $root
 file delete -force $scratch

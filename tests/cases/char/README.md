@@ -20,7 +20,7 @@ Inputs for `tests/char.test` and `tests/seq.test`. The table and point cases bui
 | `flop_slave.arcs` | fails: no slave storage nodes |
 | `flop_node.arcs` | fails: a storage node `m-b` that is no name |
 | `tied/tied_1.spice` with `tied/tied_1.arcs` | tgff_1's schematic netlist with Q shorted to VGND in place of its output stage; the setup and hold deck stops with an error naming tied_1, because the flop never captures |
-| `tgff_1_setup.sp` | a tgff_1 deck written apart from the characteriser (pulse clock, data moved by `alterparam` and `reset`, 1 ps time step), which sweeps the rising data edge in 1 ps steps at 0.15 ns on both pins; its boundary must lie within 3 ps of the committed typical Liberty's setup, and rising and falling data differ there by more than 6 ps |
+| `tgff_1_setup.sp` | a tgff_1 deck written apart from the characteriser (pulse clock, data moved by `alterparam` and `reset`, 1 ps time step), which sweeps the rising data edge in 1 ps steps at 0.15 ns on both pins; its boundary must lie within 3 ps of the committed typical Liberty's setup less the characteriser's guard, the shipped setup must not lie a sweep step or more under it, and rising and falling data differ there by more than 6 ps |
 | `limits_missing.toml` | fails: a corner without `vdd` |
 | `limits_garbled.toml` | fails: `vdd = 1.8 V` |
 | `limits_none.toml` | fails: no `[[corner]]` |
