@@ -444,8 +444,8 @@ proc char::main {arguments} {
     }
 }
 
-# Write a flop's decks at one corner: clock to output, setup and hold tables a deck for each clock slew,
-# pulse width
+# Write a flop's decks at one corner: clock to output, a setup and a hold deck for each clock slew of its
+# table, and the pulse widths
 proc char::flop_decks {build corner models entry} {
     set description [dict get $entry description]
     set cell [dict get $description cell]

@@ -243,3 +243,10 @@ searched.
 took 53.2 CPU-minutes and 807 s on 8 cores, against 30.1 CPU-minutes and 672 s for commit
 6e4a56b. In that run the sign-off's spec check took 236 s, and the characterisation and the
 bench together account for most of the growth.
+
+On 2 cores (`taskset -c 0,1`), `HOME= bash .ci/run` passed on a fresh clone of commit 1f5d443
+with 993 passed and 0 failed. It took 59.0 CPU-minutes and 2834 s, against 1078 s for commit
+a4b547e, so CI now ends 13 minutes inside its 60. By the times of its log files, the
+characterisation took about 29.5 minutes of it, with the block flow beside it for its first
+3 minutes, and the sign-off's spec check took 562 s. The characterisation's method must
+therefore change before another flop is characterised at this density.
