@@ -330,8 +330,8 @@ proc sheet::flop_timing {library cell slew load constraint} {
             energy [one $library [lindex $powers 0] ${edge}_power $what $point]]
     }
 
-    # Setup and hold of the data pin, and the clock's pulse widths
-    foreach kind {setup hold} {
+    # Setup and hold of the data pin with the index along which each bends, and the clock's pulse widths
+    foreach {kind index} {setup index_2 hold index_1} {
         set groups [typed $library $cell $data ${kind}_rising]
         if {[llength $groups] != 1} {
             error "[dict get $library path]: $name/$data has [llength $groups] ${kind}_rising groups, not one"
@@ -339,9 +339,6 @@ proc sheet::flop_timing {library cell slew load constraint} {
         foreach edge {rise fall} {
             dict set result ${kind}_$edge [one $library [lindex $groups 0] ${edge}_constraint "$kind of $name/$data" $constraint]
         }
-    }
-    foreach {kind index} {setup index_2 hold index_1} {
-        set groups [typed $library $cell $data ${kind}_rising]
         set table [lindex [libread::groups [lindex $groups 0 1] rise_constraint] 0]
         dict set result ${kind}_points [libread::index $library [lindex $table 2] "$index of the $kind of $name/$data" \
             [lindex [libread::complex [lindex $table 1] $index] 0]]

@@ -755,8 +755,7 @@ proc seq::pulse_deck {description corner models netlist ports slews load} {
         foreach {name start_clock polarity} [list high_rise $idle 1 high_fall $idle 0 low_fall $active 0 low_rise $active 1] {
             set rising [output_level $description $polarity]
             set after [expr {1 - $start_clock}]
-            set start_check [expr {$rising ? [format "lt %g" [expr {$band * $vdd}]] : [format "gt %g" [expr {(1 - $band) * $vdd}]]}]
-            set end_check [expr {$rising ? [format "gt %g" [expr {(1 - $band) * $vdd}]] : [format "lt %g" [expr {$band * $vdd}]]}]
+            lassign [output_checks $names $rising] start_check end_check
             lappend lines "* clock slew [lindex $slews $i] ns, $name"
             lappend lines {*}[state_set $description [dict create $clock $start_clock $data $polarity] [expr {1 - $polarity}] $vdd]
             lappend lines "reset" "save $node"
