@@ -368,6 +368,10 @@ test seq-verilog-specify {a flop's model gets its clock-to-output delay and widt
     regexp -all -inline {(?:\(posedge CLK =>[^;]*|\$setuphold[^;]*|\$width[^;]*);} $text
 } -result {{(posedge CLK => (Q +: D)) = (0.2500, 0.2500);} {$setuphold(posedge CLK, posedge D, 0.2530, 0.4130);} {$setuphold(posedge CLK, negedge D, 0.2830, 0.4240);} {$width(posedge CLK, 0.3000);} {$width(negedge CLK, 0.3000);}}
 
+test seq-verilog-no-point {a constraint table without a point at 0.15 ns of both slews fails} -body {
+    verilog::constraint_at {clock {0.01 0.5} data {0.01 0.15} rise {{0.1 0.2} {0.3 0.4}}} rise 0.15
+} -returnCodes error -result {the constraint table has no point at 0.15 ns of both slews}
+
 test seq-verilog-parses {the flop's model with its specify block compiles in Icarus Verilog} -body {
     set entry [fake_flop_entry]
     set path [file join $scratch tgff_1.v]
